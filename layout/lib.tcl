@@ -1,0 +1,372 @@
+namespace eval ::layout {
+    variable grid 0.005
+    variable devices {}
+    variable scratch [file normalize scratch]
+}
+
+proc ::layout::snap {value} {
+    variable grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc ::layout::rect {type x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $type
+}
+
+proc ::layout::erase_rect {type x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    erase $type
+}
+
+# square cut centred on a point; magic grows the metals of a contact type itself
+proc ::layout::via {type x y {size 0.2}} {
+    set half [expr {$size / 2.0}]
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc ::layout::label_port {name type x1 y1 x2 y2 index} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    label $name c $type
+    select area label
+    port make $index
+    port $name class inout
+    select clear
+}
+
+# device geometry
+
+# The generator's drawing depends on w, l and nf, so the positions of the
+# source and drain strips and the gate straps are read back from the cell it
+# wrote instead of being recomputed from its internal rules.
+proc ::layout::read_geometry {def} {
+    variable scratch
+    file mkdir $scratch
+    set here [pwd]
+    set path [file join $scratch $def.mag]
+    pushbox
+    load $def
+    select top cell
+    set bbox [box values]
+    cd $scratch
+    save $def
+    cd $here
+    popbox
+
+    set fid [open $path]
+    set text [read $fid]
+    close $fid
+    set type ""
+    set shapes [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> type]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            dict lappend shapes $type [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
+                [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        }
+    }
+    if {![dict exists $shapes ndiff] || ![dict exists $shapes metal2]} {
+        error "device cell $def has no ndiff or metal2 shapes"
+    }
+
+    set diff_bottom 1e9
+    set diff_top -1e9
+    foreach shape [dict get $shapes ndiff] {
+        lassign $shape x1 y1 x2 y2
+        set diff_bottom [expr {min($diff_bottom, $y1)}]
+        set diff_top [expr {max($diff_top, $y2)}]
+    }
+
+    # vertical strips over the diffusion, straps above and below it
+    set columns {}
+    set top_strap {}
+    set bottom_strap {}
+    set pieces [dict get $shapes metal2]
+    if {[dict exists $shapes via1]} { lappend pieces {*}[dict get $shapes via1] }
+    foreach shape $pieces {
+        lassign $shape x1 y1 x2 y2
+        set middle [expr {($y1 + $y2) / 2.0}]
+        if {$middle > $diff_top} {
+            set top_strap [merge_box $top_strap $shape]
+        } elseif {$middle < $diff_bottom} {
+            set bottom_strap [merge_box $bottom_strap $shape]
+        } else {
+            lappend columns $shape
+        }
+    }
+    set strips {}
+    foreach shape [lsort -real -index 0 $columns] {
+        lassign $shape x1 y1 x2 y2
+        if {[llength $strips] > 0} {
+            lassign [lindex $strips end] sx1 sy1 sx2 sy2
+            if {$x1 <= $sx2} {
+                lset strips end [merge_box [lindex $strips end] $shape]
+                continue
+            }
+        }
+        lappend strips $shape
+    }
+    return [dict create bbox $bbox strips $strips top_strap $top_strap \
+        bottom_strap $bottom_strap diff [list $diff_bottom $diff_top]]
+}
+
+proc ::layout::merge_box {box shape} {
+    if {$box eq ""} { return $shape }
+    lassign $box a1 b1 a2 b2
+    lassign $shape x1 y1 x2 y2
+    return [list [expr {min($a1, $x1)}] [expr {min($b1, $y1)}] \
+        [expr {max($a2, $x2)}] [expr {max($b2, $y2)}]]
+}
+
+proc ::layout::shift_box {box dx dy} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+# places one kit device with its lower left corner at x y and returns its
+# strips and straps in the coordinates of the edit cell
+proc ::layout::place_device {name type params x y} {
+    variable geometry
+    set top [cellname list self]
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    magic::gencell sg13g2::$type $name {*}$params
+    set def [instance list celldef $name]
+    if {![info exists geometry($def)]} {
+        set geometry($def) [read_geometry $def]
+        load $top
+    }
+    select cell $name
+    move to [snap $x]um [snap $y]um
+    set placed [box values]
+    select clear
+    set local $geometry($def)
+    lassign [dict get $local bbox] lx ly
+    set dx [expr {[lindex $placed 0] - $lx}]
+    set dy [expr {[lindex $placed 1] - $ly}]
+    set result [dict create name $name def $def bbox $placed]
+    set strips {}
+    foreach strip [dict get $local strips] { lappend strips [shift_box $strip $dx $dy] }
+    dict set result strips $strips
+    dict set result top_strap [shift_box [dict get $local top_strap] $dx $dy]
+    dict set result bottom_strap [shift_box [dict get $local bottom_strap] $dx $dy]
+    lassign [dict get $local diff] d1 d2
+    dict set result diff [list [expr {$d1 + $dy}] [expr {$d2 + $dy}]]
+    return $result
+}
+
+# guard ring
+
+# p+ tap ring with a contact strip down the middle of each side and a
+# Metal1 ring over it; the box given is the ring's inner edge
+proc ::layout::guard_ring {x1 y1 x2 y2 diff_width metal_width {contact 0.16}} {
+    set outer_x1 [expr {$x1 - $diff_width}]
+    set outer_y1 [expr {$y1 - $diff_width}]
+    set outer_x2 [expr {$x2 + $diff_width}]
+    set outer_y2 [expr {$y2 + $diff_width}]
+    rect psubdiff $outer_x1 $outer_y1 $outer_x2 $y1
+    rect psubdiff $outer_x1 $y2 $outer_x2 $outer_y2
+    rect psubdiff $outer_x1 $y1 $x1 $y2
+    rect psubdiff $x2 $y1 $outer_x2 $y2
+
+    set middle [expr {$diff_width / 2.0}]
+    set half_contact [expr {$contact / 2.0}]
+    set half_metal [expr {$metal_width / 2.0}]
+    set left [expr {$x1 - $middle}]
+    set right [expr {$x2 + $middle}]
+    set bottom [expr {$y1 - $middle}]
+    set top [expr {$y2 + $middle}]
+
+    # contacts stop short of the corners to keep Cnt.b between the sides
+    set inset 0.25
+    rect psubdiffcont [expr {$left + $inset}] [expr {$bottom - $half_contact}] \
+        [expr {$right - $inset}] [expr {$bottom + $half_contact}]
+    rect psubdiffcont [expr {$left + $inset}] [expr {$top - $half_contact}] \
+        [expr {$right - $inset}] [expr {$top + $half_contact}]
+    rect psubdiffcont [expr {$left - $half_contact}] [expr {$bottom + $inset}] \
+        [expr {$left + $half_contact}] [expr {$top - $inset}]
+    rect psubdiffcont [expr {$right - $half_contact}] [expr {$bottom + $inset}] \
+        [expr {$right + $half_contact}] [expr {$top - $inset}]
+
+    rect metal1 [expr {$left - $half_metal}] [expr {$bottom - $half_metal}] \
+        [expr {$right + $half_metal}] [expr {$bottom + $half_metal}]
+    rect metal1 [expr {$left - $half_metal}] [expr {$top - $half_metal}] \
+        [expr {$right + $half_metal}] [expr {$top + $half_metal}]
+    rect metal1 [expr {$left - $half_metal}] [expr {$bottom - $half_metal}] \
+        [expr {$left + $half_metal}] [expr {$top + $half_metal}]
+    rect metal1 [expr {$right - $half_metal}] [expr {$bottom - $half_metal}] \
+        [expr {$right + $half_metal}] [expr {$top + $half_metal}]
+    return [list [expr {$left - $half_metal}] [expr {$bottom - $half_metal}] \
+        [expr {$right + $half_metal}] [expr {$top + $half_metal}]]
+}
+
+# common-centroid array
+
+# Rows are lists of device names, bottom row first, with "dummy" at the row
+# ends. Every named device is one unit of the same kit cell in each row it
+# appears in. All units of a row share horizontal Metal3 tracks over the
+# diffusion (the common source on the even strips, one track for each
+# drain on the odd strips), and the gates reach a Metal3 bus over the top
+# strap (first gate net) or the bottom strap (second gate net). Metal4
+# columns on both sides join the rows.
+proc ::layout::common_centroid {rows nets options} {
+    set unit_params [dict get $options unit]
+    set dummy_params [dict get $options dummy]
+    set gap [dict get $options gap]
+    set row_gap [dict get $options row_gap]
+    set track_width [dict get $options track_width]
+    set track_space [dict get $options track_space]
+    set column_width [dict get $options column_width]
+    set column_space [dict get $options column_space]
+    set source [dict get $options source]
+    set source_width [dict get $options source_width]
+    set gate_nets [dict get $options gate_nets]
+
+    set drain_nets {}
+    dict for {device pins} $nets {
+        if {[dict get $pins drain] ni $drain_nets} { lappend drain_nets [dict get $pins drain] }
+    }
+    set track_nets [list $source {*}$drain_nets]
+    set join_nets [list {*}$gate_nets {*}$track_nets]
+    set width_of [dict create]
+    foreach net $join_nets { dict set width_of $net $column_width }
+    dict set width_of $source $source_width
+    set margin $column_space
+    foreach net $join_nets { set margin [expr {$margin + [dict get $width_of $net] + $column_space}] }
+
+    # placement
+    set y 0.0
+    set placed {}
+    set row_index 0
+    set right 0.0
+    foreach row $rows {
+        set x $margin
+        set row_devices {}
+        set count 0
+        foreach device $row {
+            incr count
+            if {$device eq "dummy"} {
+                set info [place_device dummy_${row_index}_$count sg13_lv_nmos $dummy_params $x $y]
+            } else {
+                if {![dict exists $nets $device]} { error "device $device has no nets" }
+                set info [place_device ${device}_$row_index sg13_lv_nmos $unit_params $x $y]
+            }
+            dict set info role $device
+            lappend row_devices $info
+            set x [expr {[lindex [dict get $info bbox] 2] + $gap}]
+        }
+        set right [expr {max($right, $x - $gap)}]
+        set top $y
+        foreach info $row_devices { set top [expr {max($top, [lindex [dict get $info bbox] 3])}] }
+        lappend placed $row_devices
+        set y [expr {$top + $row_gap}]
+        incr row_index
+    }
+    set left_edge [expr {$column_space / 2.0}]
+    set right_edge [expr {$right + $margin - $column_space / 2.0}]
+
+    # tracks and buses of each row
+    set lines {}
+    foreach row_devices $placed {
+        set unit ""
+        foreach info $row_devices {
+            if {[dict get $info role] ne "dummy"} { set unit $info; break }
+        }
+        if {$unit eq ""} { error "a row holds dummies only" }
+        lassign [lindex [dict get $unit strips] 0] sx1 strip_bottom sx2 strip_top
+        set count [llength $track_nets]
+        set needed [expr {($count - 1) * ($track_width + $track_space) + $source_width}]
+        set room [expr {$strip_top - $strip_bottom - 0.2}]
+        if {$needed > $room} {
+            error [format "fingers too narrow for %d tracks: %.2f um of strip, %.2f um needed" \
+                $count $room $needed]
+        }
+        set track_y [expr {($strip_top + $strip_bottom - $needed) / 2.0}]
+        set center_of [dict create]
+        foreach net $track_nets {
+            set y1 $track_y
+            set y2 [expr {$track_y + ($net eq $source ? $source_width : $track_width)}]
+            rect metal3 $left_edge $y1 $right_edge $y2
+            lappend lines [list $net [expr {($y1 + $y2) / 2.0}]]
+            dict set center_of $net [expr {($y1 + $y2) / 2.0}]
+            set track_y [expr {$y2 + $track_space}]
+        }
+
+        set strap_names {top_strap bottom_strap}
+        foreach gate $gate_nets strap $strap_names {
+            if {$gate eq ""} continue
+            lassign [dict get $unit $strap] gx1 gy1 gx2 gy2
+            set middle [expr {($gy1 + $gy2) / 2.0}]
+            rect metal3 $left_edge [expr {$middle - 0.15}] $right_edge [expr {$middle + 0.15}]
+            lappend lines [list $gate $middle]
+        }
+
+        foreach info $row_devices {
+            set role [dict get $info role]
+            if {$role eq "dummy"} continue
+            set pins [dict get $nets $role]
+            set strips [dict get $info strips]
+            set index 0
+            foreach strip $strips {
+                lassign $strip x1 y1 x2 y2
+                set middle [expr {($x1 + $x2) / 2.0}]
+                if {$index % 2 == 0} {
+                    via via2 $middle [dict get $center_of $source]
+                } else {
+                    via via2 $middle [dict get $center_of [dict get $pins drain]]
+                }
+                incr index
+            }
+            set strap [lindex $strap_names [lsearch $gate_nets [dict get $pins gate]]]
+            lassign [dict get $info $strap] gx1 gy1 gx2 gy2
+            set middle [expr {($gy1 + $gy2) / 2.0}]
+            foreach strip [lrange $strips 1 end-1] {
+                lassign $strip x1 y1 x2 y2
+                via via2 [expr {($x1 + $x2) / 2.0}] $middle
+            }
+        }
+    }
+
+    # columns joining the rows
+    set bottom 1e9
+    set top -1e9
+    foreach line $lines {
+        set bottom [expr {min($bottom, [lindex $line 1] - 0.25)}]
+        set top [expr {max($top, [lindex $line 1] + 0.25)}]
+    }
+    set columns [dict create]
+    set offset $column_space
+    foreach net $join_nets {
+        set width [dict get $width_of $net]
+        set x1 $offset
+        set x2 [expr {$right + $margin - $offset - $width}]
+        foreach x [list $x1 $x2] {
+            rect metal4 $x $bottom [expr {$x + $width}] $top
+            dict lappend columns $net [list $x $bottom [expr {$x + $width}] $top]
+            foreach line $lines {
+                lassign $line line_net y
+                if {$line_net ne $net} continue
+                if {$net eq $source} {
+                    via via3 [expr {$x + $width / 2.0}] [expr {$y - 0.22}]
+                    via via3 [expr {$x + $width / 2.0}] [expr {$y + 0.22}]
+                } else {
+                    via via3 [expr {$x + $width / 2.0}] $y
+                }
+            }
+        }
+        set offset [expr {$offset + $width + $column_space}]
+    }
+
+    set dummies {}
+    set units {}
+    foreach row_devices $placed {
+        foreach info $row_devices {
+            if {[dict get $info role] eq "dummy"} {
+                lappend dummies [dict get $info bbox]
+            } else {
+                lappend units [list [dict get $info role] [dict get $info bbox]]
+            }
+        }
+    }
+    return [dict create columns $columns dummies $dummies units $units \
+        bbox [list 0.0 $bottom [expr {$right + $margin}] $top]]
+}

@@ -1,0 +1,12 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=inp dir=in sim_pinnumber=1}
+B 5 -102.5 17.5 -97.5 22.5 {name=inn dir=in}

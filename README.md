@@ -1,0 +1,35 @@
+# Casmire
+
+Casmire sizes 1.2 V baseband amplifiers on IHP SG13G2 from gm/ID tables, proves the sizes against ngspice, and carries each sized block through xschem, Magic layout and sign-off. The first block is the baseband TIA of a four-path notch filter, the second a rail-to-rail class-AB buffer. Both must hold their specification from 1.08 V to 1.32 V and from -40 C to 125 C.
+
+The first cell built is tia_pair, the common-centroid input array of the TIA. Its schematic is design/tia/tia_pair.sch, its layout generator layout/tia_pair.tcl, and its guard ring is held by the project's own geometry check, layout/check_guard.tcl. Everything else in the plan is listed in signoff/pending until it is built.
+
+## Commands
+
+| Command | Action |
+| --- | --- |
+| `make` | Netlists the schematics into build/netlist/ and draws the layouts into build/gds/ |
+| `make check` | Runs the unit tests, `make` and `signoff run signoff/tia.toml`, then prints signoff/pending |
+
+`make check` is the test command, and CI (.ci/run) runs nothing else. The unit tests end with a line `N passed, N failed`. A failing case listed in tests/misses.txt is reported but does not fail the run.
+
+## Tools
+
+| Tool | Use |
+| --- | --- |
+| `signoff` | The project's sign-off: DRC and LVS with the kit's decks, extraction, the specification's benches at the locked corners, the planted faults and the lock. Its last line is the verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. |
+| xschem 3.4 | Schematics and symbols, netlisted in batch with design/xschemrc |
+| ngspice 45 | Simulation with the kit's models |
+| Magic 8.3 | Layout, through the kit's device generators and magicrc |
+| KLayout 0.30 | The kit's DRC deck, run by signoff |
+| tclsh 8.6 with tcllib | The tool, the project's checks and the unit tests |
+
+The kit is read from $PDK_ROOT/ihp-sg13g2 (PDK_ROOT defaults to /opt/pdk in CI). xschem writes no netlist when $HOME/.xschem is missing, so CI creates it.
+
+## Sign-off
+
+signoff/tia.toml includes signoff/tia.limits.toml, the project's copy of the locked specification, and lists the cells with their layout and schematic. The locked files are copied with `rsync -rl --exclude pending ../shared/lock/ .` and committed. signoff/pending is the one list of what is not met or not built. A row under which nothing fails is removed, so a row once met fails CI when it is missed again.
+
+## Plan
+
+The architecture, its design review and the statement of work are kept with the project's shared documents. doc/design_review.rst holds the project's table of the review findings and what covers each of them.
