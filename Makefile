@@ -1,7 +1,7 @@
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := xschem -n -s -q -x -r --rcfile design/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout test check signoff
+.PHONY: all netlists layout geometry test check signoff
 
 all: netlists layout
 
@@ -25,6 +25,9 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl
 	@grep '^$*:' build/mag/$*/magic.log
 	cp build/mag/$*/$*.gds $@
 
+geometry: build/gds/tia_pair.gds
+	tclsh layout/check_guard.tcl build/gds/tia_pair.gds tia_pair
+
 test:
 	tclsh tests/all.tcl
 
@@ -37,5 +40,6 @@ check:
 	status=0; \
 	stage "unit tests"; $(MAKE) --no-print-directory test || status=1; \
 	if [ $$status = 0 ]; then stage "build"; $(MAKE) --no-print-directory all || status=1; fi; \
+	if [ $$status = 0 ]; then stage "guard ring"; $(MAKE) --no-print-directory geometry || status=1; fi; \
 	if [ $$status = 0 ]; then stage "signoff run tia"; $(MAKE) --no-print-directory signoff || status=1; fi; \
 	stage "end"; echo "signoff/pending:"; cat signoff/pending; exit $$status

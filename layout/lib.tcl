@@ -273,10 +273,19 @@ proc ::layout::common_centroid {rows nets options} {
         }
         if {$unit eq ""} { error "a row holds dummies only" }
         lassign [lindex [dict get $unit strips] 0] sx1 strip_bottom sx2 strip_top
+        # narrow fingers shrink the tracks towards the Metal3 minimums (M3.a, M3.e)
         set count [llength $track_nets]
+        set room [expr {$strip_top - $strip_bottom - 0.1}]
         set needed [expr {($count - 1) * ($track_width + $track_space) + $source_width}]
-        set room [expr {$strip_top - $strip_bottom - 0.2}]
         if {$needed > $room} {
+            set track_space 0.24
+            set share [expr {($room - ($count - 1) * $track_space) / ($count + 1)}]
+            set track_width [expr {max(0.2, floor($share / 0.005) * 0.005)}]
+            set source_width [expr {$room - ($count - 1) * ($track_width + $track_space)}]
+            if {$source_width < 0.2} { set source_width 0.2 }
+            set needed [expr {($count - 1) * ($track_width + $track_space) + $source_width}]
+        }
+        if {$needed > $room + 1e-9} {
             error [format "fingers too narrow for %d tracks: %.2f um of strip, %.2f um needed" \
                 $count $room $needed]
         }
@@ -286,7 +295,7 @@ proc ::layout::common_centroid {rows nets options} {
             set y1 $track_y
             set y2 [expr {$track_y + ($net eq $source ? $source_width : $track_width)}]
             rect metal3 $left_edge $y1 $right_edge $y2
-            lappend lines [list $net [expr {($y1 + $y2) / 2.0}]]
+            lappend lines [list $net [expr {($y1 + $y2) / 2.0}] [expr {$y2 - $y1}]]
             dict set center_of $net [expr {($y1 + $y2) / 2.0}]
             set track_y [expr {$y2 + $track_space}]
         }
@@ -297,7 +306,7 @@ proc ::layout::common_centroid {rows nets options} {
             lassign [dict get $unit $strap] gx1 gy1 gx2 gy2
             set middle [expr {($gy1 + $gy2) / 2.0}]
             rect metal3 $left_edge [expr {$middle - 0.15}] $right_edge [expr {$middle + 0.15}]
-            lappend lines [list $gate $middle]
+            lappend lines [list $gate $middle 0.3]
         }
 
         foreach info $row_devices {
@@ -343,9 +352,9 @@ proc ::layout::common_centroid {rows nets options} {
             rect metal4 $x $bottom [expr {$x + $width}] $top
             dict lappend columns $net [list $x $bottom [expr {$x + $width}] $top]
             foreach line $lines {
-                lassign $line line_net y
+                lassign $line line_net y line_width
                 if {$line_net ne $net} continue
-                if {$net eq $source} {
+                if {$line_width >= 0.66} {
                     via via3 [expr {$x + $width / 2.0}] [expr {$y - 0.22}]
                     via via3 [expr {$x + $width / 2.0}] [expr {$y + 0.22}]
                 } else {
@@ -369,4 +378,63 @@ proc ::layout::common_centroid {rows nets options} {
     }
     return [dict create columns $columns dummies $dummies units $units \
         bbox [list 0.0 $bottom [expr {$right + $margin}] $top]]
+}
+
+# centroid of each device's units against the centre of all units, in um
+proc ::layout::centroid_offsets {units} {
+    if {[llength $units] == 0} { error "no units to take centroids of" }
+    set x1 1e9
+    set y1 1e9
+    set x2 -1e9
+    set y2 -1e9
+    set sums [dict create]
+    foreach unit $units {
+        if {[llength $unit] != 2 || [llength [lindex $unit 1]] != 4} {
+            error "unit is not a name and a box: $unit"
+        }
+        lassign $unit name box
+        foreach value $box {
+            if {![string is double -strict $value]} { error "unit $name has a box that is not numeric: $box" }
+        }
+        lassign $box bx1 by1 bx2 by2
+        set x1 [expr {min($x1, $bx1)}]
+        set y1 [expr {min($y1, $by1)}]
+        set x2 [expr {max($x2, $bx2)}]
+        set y2 [expr {max($y2, $by2)}]
+        set area [expr {($bx2 - $bx1) * ($by2 - $by1)}]
+        if {![dict exists $sums $name]} { dict set sums $name {0.0 0.0 0.0} }
+        lassign [dict get $sums $name] weight sx sy
+        dict set sums $name [list [expr {$weight + $area}] \
+            [expr {$sx + $area * ($bx1 + $bx2) / 2.0}] [expr {$sy + $area * ($by1 + $by2) / 2.0}]]
+    }
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set offsets {}
+    foreach name [lsort [dict keys $sums]] {
+        lassign [dict get $sums $name] weight sx sy
+        lappend offsets $name [expr {$sx / $weight - $cx}] [expr {$sy / $weight - $cy}]
+    }
+    return $offsets
+}
+
+# the device whose centroid lies farthest from the centre, with its distance
+proc ::layout::worst_centroid {units} {
+    set worst ""
+    set distance -1.0
+    foreach {name dx dy} [centroid_offsets $units] {
+        set here [expr {hypot($dx, $dy)}]
+        if {$here > $distance} {
+            set worst $name
+            set distance $here
+        }
+    }
+    return [list $worst $distance]
+}
+
+proc ::layout::check_centroid {units tolerance} {
+    lassign [worst_centroid $units] worst distance
+    if {$distance > $tolerance} {
+        error [format "the array is not common-centroid: %s is %.4f um from the centre" $worst $distance]
+    }
+    return [list $worst $distance]
 }

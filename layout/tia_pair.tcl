@@ -2,9 +2,9 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 
 proc build_pair {} {
     # provisional size of each half until the sizing tool writes it
-    set half_width 320
-    set length 0.26
-    set fingers 64
+    set size [dict create half_width 320 length 0.26 fingers 64]
+    if {[info exists ::pair_size]} { set size [dict merge $size $::pair_size] }
+    dict with size {}
     set rows 2
 
     set ring_diff_width 0.40
@@ -37,6 +37,10 @@ proc build_pair {} {
         track_width 0.5 track_space 0.3 column_width 0.5 column_space 0.4 \
         source tail source_width 1.0 gate_nets {inp inn}]
     set array [layout::common_centroid $pattern $nets $options]
+
+    # common centroid
+    lassign [layout::check_centroid [dict get $array units] 0.005] worst distance
+    puts [format "tia_pair: worst centroid %s, %.3f um from the centre" $worst $distance]
 
     # extent of devices and columns
     lassign [dict get $array bbox] x1 y1 x2 y2

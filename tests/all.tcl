@@ -47,6 +47,8 @@ foreach file $files {
     puts [format "%-28s %s" $name [expr {$total eq "" ? "no summary" : "$total tests"}]]
 }
 
+set seen_misses [lsort -unique $seen_misses]
+set failures [lsort -unique $failures]
 foreach test $seen_misses { puts "listed miss: $test" }
 foreach test $misses {
     if {$test ni $seen_misses} {

@@ -1,0 +1,514 @@
+Design review
+=============
+
+This table records the faults found in the plan of Casmire. Each row gives
+the case that fails, its severity, the fix that the plan now carries, and the
+test or run that covers it.
+
+The only part of the project built so far is the input array tia_pair. Its
+schematic and layout exist, DRC and LVS are run on it by the ``signoff``
+command, and its guard ring is checked by the project's geometry check
+(layout/check_guard.tcl). None of the findings below is exercised by that
+cell, so no finding is covered yet. Where the covering test or run does not
+exist, the row says so and names the row of signoff/pending under which it
+stays open.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 1
+     - The recycling core was given 1.9 mA. By KCL every core variant
+       (recycling, plain folded cascode, complementary) draws at least
+       2 gm/(gm/ID) from vdd. A constant-gm bias on rppd changes gm by a
+       factor of 1.22 between ss_hot_low (286 ohm/sq) and ff_hot_high
+       (234 ohm/sq, 170 ppm/K), so the 21 mS that meets Zin at ss_hot_low
+       costs 3.0 to 3.4 mA in the core at ff_hot_high.
+     - high
+     - Every current is mirrored from a 20 uA reference at a new iref pin,
+       constant over temperature and trimmed to 2 % by the bias of a later
+       release. The locked corners set iref_scale to 0.98 at ss and 1.02 at
+       ff. The current is budgeted as 2 gm/(gm/ID) plus overhead at
+       ff_hot_high, and the claim that recycling halves the current is
+       withdrawn.
+     - Not built yet. ``casmire study tia`` printing current and Zin of each
+       variant at every locked corner (casmire:study:tia), and the signoff
+       rows supply_current and zin_100k (tia:spec:supply_current,
+       tia:spec:zin_100k).
+   * - 2
+     - Headroom was worked out with the VGS of 1 um devices (0.39 V and
+       0.49 V). At L = 0.26 um, ss, -40 C and gm/ID 20 the NMOS needs 0.465
+       to 0.48 V and the PMOS 0.52 V. With VCM at 0.55 VDD that leaves the
+       tail 0.11 to 0.16 V, and at L = 0.13 um the tail is in triode.
+     - high
+     - VGS is read from the ss, -40 C tables at each device's L and VSB.
+       VCM rises to about 0.62 VDD, the input L is 0.18 um or more, and the
+       tool keeps every device 50 mV above saturation at every locked
+       corner.
+     - Not built yet. A unit test that sizes at ss_cold_low and checks every
+       margin (casmire:sizing:tia), and the corner-crossing study
+       (casmire:crossings:tia).
+   * - 3
+     - The tables ended at VSB = 0.4 V, but the input pair's source sits at
+       0.43 to 0.53 V at ff_hot_high, so every candidate was refused there.
+     - high
+     - VSB runs from 0 to 0.8 V in 0.1 V steps (about 615,000 points a
+       table, 3 minutes on two cores). A lookup off the grid ends the run
+       and names the device, the corner and the coordinate.
+     - Not built yet. A unit test that sizes the TIA at ff_hot_high
+       (casmire:sizing:tia), and a test that an off-grid lookup fails with
+       its name (casmire:tables).
+   * - 4
+     - A C2 of 30 pF written as one cap_cmim 141 um square breaks MIM.g,
+       which allows 5,625 um2 a device. Drawn as four units against one
+       schematic device it fails LVS, because netgen merges parallel MIM
+       devices by area and perimeter within 1 %.
+     - high
+     - The tool writes cap_cmim with m units of at most 75 um square, and
+       the layout generator draws exactly m units.
+     - Not built yet. A unit test that a C2 of 30 pF gives m of 4 or more
+       (casmire:sizing:tia), and DRC and LVS of the TIA (casmire:layout:tia).
+       The sign-off of tia_pair contains no capacitor.
+   * - 5
+     - The start-up bench ramped VDD over 100 us but stopped at 50 us, when
+       VDD is only 0.54 to 0.66 V, so started was 0 at every corner. A dead
+       operating point would also have matched a dead transient.
+     - high
+     - Each ramp runs to its end plus 50 us. started is judged over the
+       last 10 us against the operating point of the same corner through
+       labelled nets, and that operating point must not be the zero-current
+       state.
+     - Not built yet. The signoff row starts at five corners, and a bench
+       test with a circuit that does not start, which must print 0
+       (tia:spec:starts).
+   * - 6
+     - The fault swapped_table_columns could not fail. ``casmire predict``
+       compared predictions stored at sizing time with the netlist, so the
+       damaged table was never read.
+     - high
+     - ``casmire predict`` evaluates every device afresh from build/tables
+       at the stored sizes and voltages. The fault swaps the data under an
+       intact header and must produce miss lines. A header with swapped
+       names is refused by the reader, which a separate test checks.
+     - Not built yet. The [[fault]] entry swapped_table_columns
+       (casmire:predict:tia) and the
+       reader test (casmire:tables).
+   * - 7
+     - The phase margin at ff_cold_high came out near 53 deg. The check
+       used typical values (25 mS, 79 pF), while that corner has gm of 30 to
+       35 mS, RF and cmim 10 % low, and a gm path that lags 14 deg at
+       87 MHz.
+     - high
+     - Every stability and ratio line is budgeted at its binding corner
+       with that corner's passives. The tool adds the folding and mirror
+       poles from the table capacitances, and Co is about 84 pF a side
+       (C2 about 42 pF).
+     - Not built yet. The signoff rows phase_margin and zin_ratio at
+       ff_cold_high (tia:spec:phase_margin, tia:spec:zin_ratio), and the
+       predicted phase margin per corner in the study (casmire:study:tia).
+   * - 8
+     - At L = 0.13 um the open-loop gain is about 49 dB. The
+       2 RF/(1 + A) term then adds 14 ohm and Zin at ss_hot_low reaches
+       99 ohm, or 104 ohm when the PMOS gds is replaced by the NMOS gds.
+     - high
+     - The Zin expression keeps the 2 RF/(1 + A) term. The input L is
+       0.18 um or more, the gain is 55 dB or more at ss_hot_low, and the Zin
+       and gain rows must hold in both gds predictions.
+     - Not built yet. A unit test of the Zin expression against a hand
+       calculation (casmire:sizing:tia), and the signoff rows zin_100k and
+       dc_gain (tia:spec:zin_100k, tia:spec:dc_gain).
+   * - 9
+     - A C2 of 40 pF needs about 27,000 um2 of MIM in units spaced by MIM.b
+       and MIM.c, which is more than the 20,000 um2 of the stretch row before
+       any device is placed.
+     - medium
+     - The plan states that the row is out of reach with this Co. MIM units
+       may be placed over devices, and the row is printed as unmet with the
+       best figure.
+     - Not built yet. The stretch row area (casmire:stretch:tia:area).
+   * - 10
+     - A [[rebuilt]] entry for .sch files that ``make`` rewrites in place
+       compares each file with itself and can never fail.
+     - medium
+     - Sizing writes to build/sizing/, ``make sizing-install`` updates
+       design/, and [[rebuilt]] compares the committed files with the built
+       ones.
+     - Not built yet. The signoff rebuilt entry (casmire:views:tia).
+   * - 11
+     - An NMOS input pair cannot feed NMOS 1:K mirrors, so the recycling
+       mirrors must be PMOS.
+     - medium
+     - The topology text is corrected to PMOS mirrors.
+     - Not built yet. The TIA schematic and its LVS (casmire:layout:tia). The LVS of
+       tia_pair holds the input array only, not the mirrors.
+   * - 12
+     - In the buffer at ss_cold_low and 1.08 V, short pairs leave a gap.
+       The NMOS pair needs 0.58 V and the PMOS pair works only below
+       0.43 V, so mid-supply, where gain_error is measured, is served by
+       neither. A class-AB reference of two diodes and a current source
+       needs 1.16 V.
+     - high
+     - Pair L of 0.5 um or more, tails of 0.1 V or less, a class-AB
+       reference of one VGS and one saturation voltage, and a prediction of
+       the gain error at mid-supply at ss_cold_low by the tool.
+     - Not built yet. The signoff row gain_error at ss_cold_low
+       (buffer:spec:gain_error, casmire:sizing:buffer), and the swing bench
+       sweeping through the gap (casmire:stretch:buffer:swing_high,
+       casmire:stretch:buffer:swing_low). Case 3 below shows that this fix
+       does not reach the floating transistors.
+   * - 13
+     - In Tcl the tables of one sizing take about 1.1 to 1.7 GB, and each
+       candidate needs about 1,300 lookups.
+     - medium
+     - Goals of 5 s to load a table, 3 GB in all and 10 s for one sizing.
+       The search is kept to a few hundred candidates with closed forms.
+     - Not built yet. A benchmark target printing load time, memory and
+       sizing time. It has no pending row of its own and stays open under
+       casmire:tables and casmire:sizing:tia.
+   * - 14
+     - Once C2 is floating, the common-mode loop sees only wiring
+       capacitance at the outputs.
+     - medium
+     - Two small capacitors from the outputs to vss are added to C2 and
+       sized by the tool for the common-mode loop.
+     - Not built yet. The signoff row cm_phase_margin
+       (tia:spec:cm_phase_margin).
+
+The first review also reported, from its own probes, that the table build
+time and the noise at 10 MHz close. It did not put numbers on the buffer's
+budgets, and it estimated the CI time by stage only.
+
+Cases of the second review
+--------------------------
+
+A second review raised three cases by reading the plan. Each was then
+checked with the shortest hand calculation or simulation that decides it.
+The simulations are the probe decks under char/probes/, run with ngspice 45
+and the kit models on 2026-12-20. A case that holds is a real fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 30 10 20 10
+
+   * - Case
+     - Failing case
+     - Check and result
+     - Holds
+     - Fix
+     - Pending row
+   * - 1
+     - Extraction with capacitance only hides the resistance of the input
+       routes. The Zin budget gives 93 ohm differential at ss_hot_low
+       against the specification's 100 ohm, which leaves 3.5 ohm a side
+       for the wiring that carries the port current.
+     - Hand calculation from the kit's sheet resistances. A 100 um route
+       2 um wide on Metal2 adds 6.7 ohm a side at ss_hot_low, which takes
+       Zin to about 106 ohm.
+     - yes
+     - The TIA is extracted with R and C (parasitics = "rc") and zin_100k
+       is held on that netlist. The input routes get the resistance budget
+       given below.
+     - casmire:layout:tia, tia:spec:zin_100k
+   * - 2
+     - When iref arrives after VDD with the outputs at 0 V, the recycling
+       core can hold itself off. The input halves are off, the PMOS mirrors
+       are fed only by them, and the CMFB can only turn the sinks off.
+     - Common-mode half circuit of the core. At ss_cold_low the outputs are
+       still at 11 mV at the end of a 155 us run and the core draws
+       0.14 nA, so started is 0. Leakage starts the core after 2.6 ms. At
+       ff_hot_high it starts by itself within 0.15 us.
+     - yes, at ss_cold_low
+     - A static start-up path, and a startup bench that applies iref after
+       VDD, as given below.
+     - tia:spec:starts
+   * - 3
+     - The floating NMOS of the buffer's class-AB control has its source on
+       the NMOS output gate, so its gate sits at the output VGS plus its own
+       VGS, with body effect, above vss. The floating PMOS mirrors this
+       below vdd.
+     - Stack of an output device and a floating device at ss_cold_low,
+       gm/ID about 17.5, L 0.5 um. The NMOS stack is 0.92 V and fits. The
+       PMOS stack is 1.12 V, more than the 1.08 V supply.
+     - yes, for the PMOS half
+     - The rule for release 3 given below.
+     - casmire:sizing:buffer
+
+Case 1: resistance of the input routes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The port current flows from each input pin to the node where RF joins the
+input net, and the wiring on that stretch adds its resistance to each side
+of Zin, so a resistance R a side adds 2 R to the differential figure. The
+sheet resistances below are those of the kit's Magic extraction rules, in
+the typical set and in the high-resistance corner set, and the minimum
+widths are those of the kit's KLayout DRC deck. The sheet resistances carry
+no temperature coefficient. The calculation assumes 0.3 %/K, a usual value
+for aluminium wiring that is not taken from the kit, which raises them by a
+factor of 1.3 at 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Typical (ohm/sq)
+     - High corner (ohm/sq)
+     - Minimum width (um)
+   * - Metal1
+     - 0.110
+     - 0.135
+     - 0.16 (M1.a)
+   * - Metal2 to Metal5
+     - 0.088
+     - 0.103
+     - 0.20 (Mn.a)
+   * - TopMetal1
+     - 0.018
+     - 0.021
+     - 1.64 (TM1.a)
+   * - TopMetal2
+     - 0.011
+     - 0.0145
+     - 2.00 (TM2.a)
+   * - Via1 to Via4, one cut
+     - 9 ohm
+     - 20 ohm
+     -
+   * - TopVia1, one cut
+     - 2.2 ohm
+     - 4.0 ohm
+     -
+   * - TopVia2, one cut
+     - 1.1 ohm
+     - 2.2 ohm
+     -
+
+The routes below are 100 um long. The figures at ss_hot_low use the high
+corner values raised by 1.3. Zin is the budget's 93 ohm plus twice the
+route resistance. The calculation was made by hand on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - Resistance a side (ohm)
+     - Zin differential (ohm)
+   * - 2 um at 0.1 ohm/sq, as the case was raised
+     - 5.0
+     - 103
+   * - Metal2, 2 um, typical at 27 C
+     - 4.4
+     - 101.8
+   * - Metal2, 2 um, ss_hot_low
+     - 6.7
+     - 106.4
+   * - Metal1, 2 um, ss_hot_low
+     - 8.8
+     - 110.6
+   * - TopMetal1, 3 um, ss_hot_low
+     - 0.91
+     - 94.8
+   * - TopMetal2, 2 um, ss_hot_low
+     - 0.94
+     - 94.9
+
+The case holds. A lower-metal route of ordinary width fails zin_100k at
+ss_hot_low, and extraction with capacitance only would not show it.
+
+The budget for the input routes is 1 ohm a side at ss_hot_low, from the
+input pin to the point where RF joins the input net, vias included. On a
+100 um route this takes TopMetal1 of 3 um or wider, or TopMetal2 of 2 um or
+wider. Metal2 to Metal5 would need 13.4 um. A single Via1 to Via4 cut is
+20 ohm at the high corner, so one via level alone would need more than 20
+cuts in parallel to stay inside the whole budget. RF therefore joins the
+input net at the pin, on the pin's own metal, and the via stacks down to
+the gates are placed after that point. From there to the gates the route
+carries only gate current and is outside the budget.
+The TIA is extracted with R and C (parasitics = "rc"), and zin_100k is
+judged on that netlist. The TIA is not built, so the case stays open under
+casmire:layout:tia and tia:spec:zin_100k.
+
+Case 2: start-up of the recycling core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the outputs at 0 V the inputs are also at 0 V, because RF carries no
+DC current and the inputs have no other DC path. The input halves then have
+no gate drive whatever the tail does, the PMOS mirrors carry only what the
+halves carry, and the CMFB sees the outputs below VCM and turns the sinks
+off. Nothing in the plan's topology sources current into the outputs in
+that state.
+
+The probe holds one side of the core in common mode: the tail mirrored from
+iref, the two input halves, the 1:3 PMOS mirror (in common mode the crossed
+mirror of the other side carries the same current), both cascodes, the
+output sink, RF, and the input and common-mode capacitances (0.7 pF and
+2 pF). The CMFB is an ideal loop around a replica of the sink whose output
+stays between 0 V and twice the replica voltage, so it can only turn the
+sink off while the output is low. VDD ramps in 1 us, iref steps in at 5 us,
+and the outputs are held at 0 V until then. The reference state is the
+operating point found with the outputs set near VCM. The transient is run
+without and then with a start-up path, an inverter on the output that pulls
+the PMOS mirror diode while the output is low. started is 1 when the output
+averaged over the last 10 us is within 20 mV of the reference state and that
+state draws more than 100 uA. The settling time is counted from the arrival
+of iref to the last crossing 20 mV below the reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_low
+     - ff_hot_high
+   * - Output at the reference state (vout_op_v, V)
+     - 0.669
+     - 0.818
+   * - Core current of one side at the reference state (icore_op_ua, uA)
+     - 761
+     - 1024
+   * - No start-up path, output over 145 to 155 us (vout_end_v, V)
+     - 0.011
+     - 0.818
+   * - No start-up path, core current over 145 to 155 us (icore_end_ua, uA)
+     - 0.00014
+     - 1024
+   * - No start-up path, started
+     - 0
+     - 1
+   * - No start-up path, settling time (settle_us, us)
+     - 2618 (5 ms run)
+     - 0.15
+   * - With start-up path, started
+     - 1
+     - 1
+   * - With start-up path, settling time (settle_startup_us, us)
+     - 0.008
+     - 0.008
+   * - Start-up device current at the reference state (startup_leak_na, nA)
+     - 0.00056
+     - 121
+
+The ss_cold_low column comes from char/probes/recycling_start.sp, except the
+settling time without a start-up path, which comes from
+char/probes/recycling_start_long.sp. The ff_hot_high column comes from
+char/probes/recycling_start_ff_hot.sp. All three were run on 2026-12-20.
+
+The case holds at ss_cold_low. The core stays off for the whole startup
+bench window and starts only after about 2.6 ms, once leakage has lifted
+the outputs far enough for the common-mode path through RF to take over. A
+higher output raises the inputs through RF, which raises the mirror current
+and lifts the output further. At ff_hot_high leakage starts the core within
+0.15 us. The escape time depends
+on the balance of leakage currents at the outputs, which the probe's ideal
+CMFB and bias sources do not model, so 2.6 ms is an estimate only.
+
+The TIA must contain a static start-up path that feeds the PMOS mirrors or
+the outputs while the output common mode is low, and that turns off in
+normal operation. The startup bench must run, at every locked corner, a case
+with iref applied after VDD and the outputs at 0 V when iref arrives, in
+addition to the two VDD ramps. The start-up path must not move the
+operating point. In the probe the output with the path enabled is within
+1 mV of the output without it at both corners, and the start-up device
+carries 121 nA at ff_hot_high against a core current of 1 mA a side. The
+TIA is not drawn, so the case stays open under tia:spec:starts.
+
+Case 3: stack of the floating class-AB transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each half of the probe holds an output device as a diode and a floating
+device of the same type as a diode on top of it, with its source on the
+output gate and its bulk on the rail so that body effect counts. All devices
+have L of 0.5 um and run at gm/ID of about 17.5. A third branch puts the
+floating PMOS in its own n-well tied to its source. Headroom is VDD less a
+saturation voltage of 0.1 V for the bias source less the stack. The figures
+come from char/probes/classab_stack.sp, run on 2026-12-20 at ss_cold_low
+(process ss, -40 C, VDD 1.08 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - NMOS half
+     - PMOS half
+     - PMOS in its own well
+   * - Output device VGS (V)
+     - 0.433
+     - 0.520
+     - 0.520
+   * - Floating device VGS (V)
+     - 0.486
+     - 0.601
+     - 0.520
+   * - Output device gm/ID (1/V)
+     - 17.7
+     - 17.5
+     - 17.5
+   * - Floating device gm/ID (1/V)
+     - 17.3
+     - 17.4
+     - 17.5
+   * - Stack (stack_n_v, stack_p_v, stack_p_own_well_v, V)
+     - 0.919
+     - 1.121
+     - 1.039
+   * - Headroom (headroom_n_mv, headroom_p_mv, headroom_p_own_well_mv, mV)
+     - 61
+     - -141
+     - -59
+
+The case holds for the PMOS half. Its stack needs 1.12 V below vdd, more
+than the whole supply, and its own well still leaves it 59 mV short. The
+NMOS half fits with 31 mV inside the 0.95 V budget. The fix for finding 12,
+a class-AB reference of one VGS and one saturation voltage, does not help
+here, because the gates of the floating transistors themselves sit two VGS
+from their rail.
+
+The rule for release 3 is that the tool budgets the output device VGS plus
+the floating device VGS, with body effect, to 0.95 V or less at
+ss_cold_low for both halves, or that the buffer uses a floating control
+whose gate bias does not stack two VGS. A lower current density and an own
+well for the floating PMOS both shorten the stack, but only the own well was
+simulated. The buffer is not built, so the case stays open under
+casmire:sizing:buffer.
+
+Running the probes
+------------------
+
+Every probe is a plain ngspice deck with a title line, and it prints its
+figures as ``name = number``. It runs from char/probes with the kit's
+.spiceinit read where it lies, so no kit file is copied into the tree:
+
+.. code-block:: sh
+
+   cd char/probes
+   SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice PDK=ihp-sg13g2 \
+       ngspice -b classab_stack.sp
+
+A copy of that .spiceinit beside the deck works the same way, but must not
+be committed. Each deck sets ``num_threads=1`` and its temperature with
+``.temp``, and none uses ``reset``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Corner
+     - Run time
+   * - classab_stack.sp
+     - ss_cold_low
+     - under 1 s
+   * - recycling_start.sp
+     - ss_cold_low
+     - about 2 s
+   * - recycling_start_long.sp
+     - ss_cold_low
+     - about 35 s
+   * - recycling_start_ff_hot.sp
+     - ff_hot_high
+     - about 2 s
