@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table records the faults found in the plan of Casmire. Each row gives
-the case that fails, its severity, the fix that the plan now carries, and the
-test or run that covers it.
+This table records the faults found in Casmire architecture, the plan of the
+project. Each row gives the case that fails, its severity, the fix that the
+plan now carries, and the test or run that covers it.
 
 The only part of the project built so far is the input array tia_pair. Its
 schematic and layout exist, DRC and LVS are run on it by the ``signoff``

@@ -2,7 +2,7 @@
 
 Casmire sizes 1.2 V baseband amplifiers on IHP SG13G2 from gm/ID tables, proves the sizes against ngspice, and carries each sized block through xschem, Magic layout and sign-off. The first block is the baseband TIA of a four-path notch filter, the second a rail-to-rail class-AB buffer. Both must hold their specification from 1.08 V to 1.32 V and from -40 C to 125 C.
 
-The first cell built is tia_pair, the common-centroid input array of the TIA. Its schematic is design/tia/tia_pair.sch, its layout generator layout/tia_pair.tcl, and its guard ring is held by the project's own geometry check, layout/check_guard.tcl. Everything else in the plan is listed in signoff/pending until it is built.
+The first cell built is tia_pair, the common-centroid input array of the TIA. Its schematic is design/tia/tia_pair.sch, its layout generator layout/tia_pair.tcl, and its guard ring is held by the project's own geometry check, layout/check_guard.tcl. Every other deliverable of Casmire architecture is listed in signoff/pending until it is built.
 
 ## Commands
 
@@ -30,6 +30,6 @@ The kit is read from $PDK_ROOT/ihp-sg13g2 (PDK_ROOT defaults to /opt/pdk in CI).
 
 signoff/tia.toml includes signoff/tia.limits.toml, the project's copy of the locked specification, and lists the cells with their layout and schematic. The locked files are copied with `rsync -rl --exclude pending ../shared/lock/ .` and committed. signoff/pending is the one list of what is not met or not built. A row under which nothing fails is removed, so a row once met fails CI when it is missed again.
 
-## Plan
+## Design documents
 
-The architecture, its design review and the statement of work are kept with the project's shared documents. doc/design_review.rst holds the project's table of the review findings and what covers each of them.
+Casmire architecture describes the blocks, the tool and the flow, and the statement of work gives the client's requirements. doc/design_review.rst holds the project's table of the faults found in that architecture and what covers each of them, and doc/tia_pair.md describes the input array.

@@ -13,7 +13,7 @@ tia_pair holds the four input halves of the recycling NMOS pair of the TIA. M1a 
 
 ## Size
 
-Until the sizing tool writes design/tia/sizing.tcl, each half is 320 um wide at L = 0.26 um in 64 fingers of 5 um, the plan's budget of about 5.75 mS a half at gm/ID 18.5 and 125 C. The schematic carries these as the w, l, ng and m attributes of M1a, M1b, M2a and M2b, and layout/tia_pair.tcl carries the same three numbers. A finger must be 1 um or wider and a multiple of 10 nm, and the finger count must split evenly over the two rows.
+Until the sizing tool writes design/tia/sizing.tcl, each half is 320 um wide at L = 0.26 um in 64 fingers of 5 um. The size is provisional, taken from the budget of Casmire architecture (section The TIA, Budgets), which asks about 5.75 mS of each half at gm/ID 18.5 and 125 C. It has not been simulated at that corner. The schematic carries these as the w, l, ng and m attributes of M1a, M1b, M2a and M2b, and layout/tia_pair.tcl carries the same three numbers. A finger must be 1 um or wider and a multiple of 10 nm, and the finger count must split evenly over the two rows. Fingers under about 2.5 um leave no room for the five Metal3 tracks and are refused, which is listed as a miss of the layout tests.
 
 ## Layout
 
