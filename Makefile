@@ -1,9 +1,12 @@
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+JOBS ?= $(shell nproc)
 XSCHEM := xschem -n -s -q -x -r --rcfile design/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout geometry test check signoff
+.PHONY: all tables netlists layout geometry test bench check signoff
 
-all: netlists layout
+all: tables netlists layout
+
+include char/tables.mk
 
 netlists: build/netlist/tia_pair.spice
 
@@ -28,8 +31,11 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl
 geometry: build/gds/tia_pair.gds
 	tclsh layout/check_guard.tcl build/gds/tia_pair.gds tia_pair
 
-test:
+test: tables
 	tclsh tests/all.tcl
+
+bench: tables
+	tclsh char/bench.tcl
 
 signoff:
 	signoff run signoff/tia.toml
@@ -38,8 +44,9 @@ signoff:
 check:
 	@start=$$(date +%s); stage() { echo "== $$1 at $$(( $$(date +%s) - start )) s"; }; \
 	status=0; \
-	stage "unit tests"; $(MAKE) --no-print-directory test || status=1; \
-	if [ $$status = 0 ]; then stage "build"; $(MAKE) --no-print-directory all || status=1; fi; \
+	stage "tables"; $(MAKE) --no-print-directory -j$(JOBS) tables || status=1; \
+	if [ $$status = 0 ]; then stage "unit tests"; $(MAKE) --no-print-directory test || status=1; fi; \
+	if [ $$status = 0 ]; then stage "build"; $(MAKE) --no-print-directory -j$(JOBS) all || status=1; fi; \
 	if [ $$status = 0 ]; then stage "guard ring"; $(MAKE) --no-print-directory geometry || status=1; fi; \
 	if [ $$status = 0 ]; then stage "signoff run tia"; $(MAKE) --no-print-directory signoff || status=1; fi; \
 	stage "end"; echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -5,11 +5,12 @@ This table records the faults found in Casmire architecture, the plan of the
 project. Each row gives the case that fails, its severity, the fix that the
 plan now carries, and the test or run that covers it.
 
-The only part of the project built so far is the input array tia_pair. Its
-schematic and layout exist, DRC and LVS are run on it by the ``signoff``
-command, and its guard ring is checked by the project's geometry check
-(layout/check_guard.tcl). None of the findings below is exercised by that
-cell, so no finding is covered yet. Where the covering test or run does not
+Two parts of the project are built so far. The input array tia_pair has
+its schematic and layout, DRC and LVS by the ``signoff`` command, and the
+project's guard-ring check (layout/check_guard.tcl). The device tables are
+built by ``make tables`` and read by casmire/table.tcl, with the tests of
+tests/table.test and the benchmark ``make bench``. Findings 3, 6 and 13 are
+covered in part by the tables. Where the covering test or run does not
 exist, the row says so and names the row of signoff/pending under which it
 stays open.
 
@@ -63,9 +64,11 @@ Findings of the first review
      - VSB runs from 0 to 0.8 V in 0.1 V steps (about 615,000 points a
        table, 3 minutes on two cores). A lookup off the grid ends the run
        and names the device, the corner and the coordinate.
-     - Not built yet. A unit test that sizes the TIA at ff_hot_high
-       (casmire:sizing:tia), and a test that an off-grid lookup fails with
-       its name (casmire:tables).
+     - In part. The tables reach VSB = 0.8 V, and tests/table.test holds
+       that a coordinate just past each edge of every dimension is refused
+       with the device, corner and coordinate, and that VSB = 0.75 V is
+       accepted. The unit test that sizes the TIA at ff_hot_high is not
+       built yet (casmire:sizing:tia).
    * - 4
      - A C2 of 30 pF written as one cap_cmim 141 um square breaks MIM.g,
        which allows 5,625 um2 a device. Drawn as four units against one
@@ -98,9 +101,9 @@ Findings of the first review
        at the stored sizes and voltages. The fault swaps the data under an
        intact header and must produce miss lines. A header with swapped
        names is refused by the reader, which a separate test checks.
-     - Not built yet. The [[fault]] entry swapped_table_columns
-       (casmire:predict:tia) and the
-       reader test (casmire:tables).
+     - In part. The reader test is built: tests/table.test holds that a
+       header naming gm before id is refused. The [[fault]] entry
+       swapped_table_columns is not built yet (casmire:predict:tia).
    * - 7
      - The phase margin at ff_cold_high came out near 53 deg. The check
        used typical values (25 mS, 79 pF), while that corner has gm of 30 to
@@ -170,9 +173,11 @@ Findings of the first review
      - medium
      - Goals of 5 s to load a table, 3 GB in all and 10 s for one sizing.
        The search is kept to a few hundred candidates with closed forms.
-     - Not built yet. A benchmark target printing load time, memory and
-       sizing time. It has no pending row of its own and stays open under
-       casmire:tables and casmire:sizing:tia.
+     - In part. ``make bench`` prints the build, load and lookup times and
+       the memory of the six tables of one sizing. Its run of 2026-12-20
+       gave 9.9 to 13.2 s a load, which misses the 5 s goal, and 0.61 GB at
+       the peak, which meets the 3 GB goal. The sizing time is not measured
+       yet (casmire:sizing:tia).
    * - 14
      - Once C2 is floating, the common-mode loop sees only wiring
        capacitance at the outputs.

@@ -8,7 +8,9 @@ set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magic
 # the exit status, the generator's last line and whether a GDS was written
 proc generate {size} {
     global root rcfile
-    set folder [file join [tcltest::temporaryDirectory] pair_[clock clicks]]
+    global env
+    set base [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+    set folder [file join $base casmire_pair_[pid]_[clock clicks]]
     file mkdir $folder
     set fid [open [file join $folder size.tcl] w]
     puts $fid [list set ::pair_size $size]

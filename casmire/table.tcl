@@ -1,0 +1,383 @@
+source [file join [file dirname [file normalize [info script]]] table_format.tcl]
+
+namespace eval ::casmire::table {
+    # quantities that scale with W, and those interpolated as logarithms
+    variable extensive {id gm gds gmb cgg cgs cgd cdd sid sfl}
+    variable exponential {id gm gds gmb sid sfl}
+    variable tables
+    variable count 0
+    variable edge 1e-9
+}
+
+# reading
+
+proc ::casmire::table::load {path args} {
+    variable kit
+    variable devices
+    variable corners
+    variable order
+    variable columns
+    variable tables
+    variable count
+
+    set want [dict create -device "" -corner ""]
+    foreach {option value} $args {
+        if {![dict exists $want $option]} { error "unknown option $option" }
+        dict set want $option $value
+    }
+    if {![file exists $path]} { error "$path: no such table" }
+    set fid [open $path]
+    set text [read $fid]
+    close $fid
+
+    set marker [string first "\ndata\n" $text]
+    if {$marker < 0} { error "$path: no data line" }
+    set head [split [string range $text 0 $marker] \n]
+
+    # header
+    if {[lindex $head 0] ne "casmire device table 1"} {
+        error "$path line 1: not a casmire device table"
+    }
+    set header [dict create]
+    set where [dict create]
+    set grid [dict create]
+    set number 1
+    foreach line [lrange $head 1 end] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        if {[catch {llength $line}]} { error "$path line $number: garbled header line" }
+        set key [lindex $line 0]
+        set name [expr {$key eq "grid" ? "grid [lindex $line 1]" : $key}]
+        if {[dict exists $where $name]} {
+            error "$path line $number: $name given twice (first on line [dict get $where $name])"
+        }
+        dict set where $name $number
+        switch -- $key {
+            kit - device - corner - models - width_um - fingers {
+                if {[llength $line] != 2} { error "$path line $number: $key takes one value" }
+                dict set header $key [lindex $line 1]
+            }
+            grid {
+                set name [lindex $line 1]
+                if {$name ni $order} { error "$path line $number: unknown grid $name" }
+                set values [lrange $line 2 end]
+                if {[llength $values] < 2} { error "$path line $number: grid $name has fewer than two points" }
+                set previous ""
+                foreach value $values {
+                    if {![string is double -strict $value]} {
+                        error "$path line $number: grid $name holds $value, not a number"
+                    }
+                    if {$previous ne "" && $value <= $previous} {
+                        error "$path line $number: grid $name does not rise at $value"
+                    }
+                    set previous $value
+                }
+                dict set grid $name $values
+            }
+            order - columns {
+                dict set header $key [lrange $line 1 end]
+            }
+            default {
+                error "$path line $number: unknown header key $key"
+            }
+        }
+    }
+    foreach key {kit device corner models width_um fingers order columns} {
+        if {![dict exists $header $key]} { error "$path: header has no $key" }
+    }
+    set at [lmap key {kit device corner models width_um fingers order columns} {
+        set key "$path line [dict get $where $key]"
+    }]
+    lassign $at at_kit at_device at_corner at_models at_width at_fingers at_order at_columns
+    if {[dict get $header kit] ne $kit} {
+        error "$at_kit: table of kit [dict get $header kit], not $kit"
+    }
+    set device [dict get $header device]
+    set corner [dict get $header corner]
+    if {$device ni $devices} { error "$at_device: unknown device $device" }
+    if {$corner ni $corners} { error "$at_corner: unknown corner $corner" }
+    if {[dict get $want -device] ne "" && [dict get $want -device] ne $device} {
+        error "$at_device: table of $device, [dict get $want -device] wanted"
+    }
+    if {[dict get $want -corner] ne "" && [dict get $want -corner] ne $corner} {
+        error "$at_corner: table of corner $corner, [dict get $want -corner] wanted"
+    }
+    if {[dict get $header columns] ne $columns} {
+        error "$at_columns: columns are [dict get $header columns], [join $columns] needed"
+    }
+    if {[dict get $header order] ne $order} {
+        error "$at_order: order is [dict get $header order], $order needed"
+    }
+    foreach name $order {
+        if {![dict exists $grid $name]} { error "$path: header has no grid $name" }
+    }
+    set width [dict get $header width_um]
+    if {![string is double -strict $width] || $width <= 0} { error "$at_width: width_um $width is not a width" }
+    if {[dict get $header fingers] ne "1"} {
+        error "$at_fingers: a table of [dict get $header fingers] fingers, one is needed because lookups scale by W"
+    }
+    if {[dict get $header models] ne [models_checksum]} {
+        error "$at_models: built from other models than the kit's (checksum [dict get $header models])"
+    }
+
+    # data, split a megabyte at a time to keep the peak memory low; a chunk
+    # that fails is searched line by line for the fault
+    set rows 1
+    foreach name $order { set rows [expr {$rows * [llength [dict get $grid $name]]}] }
+    set fields [llength $columns]
+    set sign [expr {$device eq "sg13_lv_pmos" ? -1.0 : 1.0}]
+    set gates [lmap gate [dict get $grid vgs] { expr {$sign * $gate} }]
+    set text [string trimright $text \n]
+    set start [expr {$marker + 6}]
+    set end [string length $text]
+    set line [expr {[llength $head] + 1}]
+    set position 0
+    set data ""
+    while {$start < $end} {
+        set stop [string first \n $text [expr {min($start + 1000000, $end - 1)}]]
+        if {$stop < 0} { set stop $end }
+        set chunk [string range $text $start [expr {$stop - 1}]]
+        set items [split $chunk " \n"]
+
+        # binary format takes nan, inf and hex, which a table never holds
+        set special 0
+        foreach letter {n N i I x X} {
+            if {[string first $letter $chunk] >= 0} { set special 1; break }
+        }
+        if {$special || [llength $items] % $fields != 0 || [catch {binary format d* $items} values]} {
+            locate_fault $path $chunk $line $fields 1
+        }
+
+        # the gate value of every row, so that a row short by one field and
+        # a later one long by one cannot shift the data unseen
+        binary scan $values d* numbers
+        set chunk_line $line
+        foreach gate [lmap {sweep a b c d e f g h i j k} $numbers { set sweep }] {
+            if {abs($gate - [lindex $gates $position]) > 1e-6} {
+                locate_fault $path $chunk $chunk_line $fields 0
+                error "$path line $line: gate at $gate V, [lindex $gates $position] V expected"
+            }
+            set position [expr {($position + 1) % [llength $gates]}]
+            incr line
+        }
+        append data $values
+        set start [expr {$stop + 1}]
+    }
+    unset text
+    set found [expr {[string length $data] / (8 * $fields)}]
+    if {$found != $rows} { error "$path: $found rows, $rows expected" }
+
+    # strides in rows, last dimension fastest
+    set strides [dict create]
+    set stride 1
+    foreach name [lreverse $order] {
+        dict set strides $name $stride
+        set stride [expr {$stride * [llength [dict get $grid $name]]}]
+    }
+
+    set handle table[incr count]
+    set tables($handle) [dict create path $path device $device corner $corner \
+        width $width grid $grid strides $strides fields $fields data $data]
+    return $handle
+}
+
+proc ::casmire::table::locate_fault {path chunk first fields complete} {
+    set number $first
+    foreach line [split $chunk \n] {
+        set items [split $line " "]
+        if {[llength $items] != $fields} {
+            error "$path line $number: [llength $items] fields, $fields expected"
+        }
+        foreach item $items {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $item]} {
+                error "$path line $number: $item is not a number"
+            }
+        }
+        incr number
+    }
+    if {$complete} { error "$path line $first: the data cannot be read from here on" }
+}
+
+proc ::casmire::table::unload {handle} {
+    variable tables
+    unset -nocomplain tables($handle)
+}
+
+proc ::casmire::table::get {handle key} {
+    variable tables
+    if {![info exists tables($handle)]} { error "no table $handle" }
+    return [dict get $tables($handle) $key]
+}
+
+# lookup
+
+# index and fraction of a coordinate in one grid dimension
+proc ::casmire::table::bracket {table name value} {
+    variable edge
+    set values [dict get $table grid $name]
+    set low [lindex $values 0]
+    set high [lindex $values end]
+    if {![string is double -strict $value]} {
+        error "[dict get $table device] [dict get $table corner]: $name $value is not a number"
+    }
+    if {$value < $low - $edge || $value > $high + $edge} {
+        error "[dict get $table device] [dict get $table corner]: $name = $value is outside the grid ($low to $high)"
+    }
+    set index [expr {[lsearch -real -sorted -bisect $values $value]}]
+    if {$index < 0} { set index 0 }
+    if {$index >= [llength $values] - 1} { set index [expr {[llength $values] - 2}] }
+    set lower [lindex $values $index]
+    set upper [lindex $values [expr {$index + 1}]]
+    set fraction [expr {($value - $lower) / double($upper - $lower)}]
+    return [list $index [expr {min(1.0, max(0.0, $fraction))}]]
+}
+
+# The table holds one device of W = width_um. Quantities that vary
+# exponentially with the gate voltage are interpolated as logarithms where
+# all 32 neighbours are positive, because linear steps of 20 mV miss weak
+# inversion by several percent; the rest are interpolated linearly.
+proc ::casmire::table::lookup {handle w l vgs vds vsb temp} {
+    variable tables
+    variable columns
+    variable extensive
+    variable exponential
+    variable order
+    if {![info exists tables($handle)]} { error "no table $handle" }
+    set table $tables($handle)
+    if {![string is double -strict $w] || $w <= 0} { error "width $w is not a width" }
+
+    set coordinates [dict create temp $temp l $l vsb $vsb vds $vds vgs $vgs]
+    set corners [list 0 1.0]
+    foreach name $order {
+        lassign [bracket $table $name [dict get $coordinates $name]] index fraction
+        set stride [dict get $table strides $name]
+        set offset [expr {$index * $stride}]
+        set next {}
+        foreach {row weight} $corners {
+            if {$fraction < 1.0} {
+                lappend next [expr {$row + $offset}] [expr {$weight * (1.0 - $fraction)}]
+            }
+            if {$fraction > 0.0} {
+                lappend next [expr {$row + $offset + $stride}] [expr {$weight * $fraction}]
+            }
+        }
+        set corners $next
+    }
+
+    set fields [dict get $table fields]
+    set data [dict get $table data]
+    set points {}
+    foreach {row weight} $corners {
+        binary scan $data @[expr {$row * $fields * 8}]d$fields values
+        lappend points $weight $values
+    }
+    set corners $points
+
+    set scale [expr {double($w) / [dict get $table width]}]
+    set result [dict create]
+    set position 0
+    foreach name $columns {
+        if {$name eq "sweep"} { incr position; continue }
+        if {[llength $corners] == 2} {
+            set value [lindex $corners 1 $position]
+            if {$name in $extensive} { set value [expr {$value * $scale}] }
+            dict set result $name $value
+            incr position
+            continue
+        }
+        set positive [expr {$name in $exponential}]
+        if {$positive} {
+            foreach {weight values} $corners {
+                if {[lindex $values $position] <= 0} { set positive 0; break }
+            }
+        }
+        set sum 0.0
+        if {$positive} {
+            foreach {weight values} $corners {
+                set sum [expr {$sum + $weight * log([lindex $values $position])}]
+            }
+            set value [expr {exp($sum)}]
+        } else {
+            foreach {weight values} $corners {
+                set sum [expr {$sum + $weight * [lindex $values $position]}]
+            }
+            set value $sum
+        }
+        if {$name in $extensive} { set value [expr {$value * $scale}] }
+        dict set result $name $value
+        incr position
+    }
+    return $result
+}
+
+# solve
+
+# VGS that gives a wanted gm/ID (1/V) or ID/W (A/um) at one L, VDS, VSB and
+# temperature. gm/ID falls with VGS above its peak, so that branch is searched.
+proc ::casmire::table::solve {handle what wanted l vds vsb temp} {
+    variable tables
+    if {![info exists tables($handle)]} { error "no table $handle" }
+    set table $tables($handle)
+    set name "[dict get $table device] [dict get $table corner]"
+    if {![string is double -strict $wanted] || $wanted <= 0} {
+        error "$name: wanted $what $wanted is not a positive number"
+    }
+    set gates [dict get $table grid vgs]
+    switch -- $what {
+        gmid {
+            set best -1.0
+            set low ""
+            foreach gate $gates {
+                set point [lookup $handle 1.0 $l $gate $vds $vsb $temp]
+                if {[dict get $point id] <= 0} continue
+                set ratio [expr {[dict get $point gm] / [dict get $point id]}]
+                if {$ratio > $best} {
+                    set best $ratio
+                    set low $gate
+                }
+            }
+            if {$low eq "" || $wanted > $best} {
+                error [format "%s: gm/ID of %g is above the largest, %.3g, at L = %s, VDS = %s, VSB = %s, %s C" \
+                    $name $wanted $best $l $vds $vsb $temp]
+            }
+            set high [lindex $gates end]
+            set top [lookup $handle 1.0 $l $high $vds $vsb $temp]
+            if {[dict get $top gm] / [dict get $top id] > $wanted} {
+                error [format "%s: gm/ID of %g is not reached below VGS = %s V" $name $wanted $high]
+            }
+            set falling 1
+        }
+        idw {
+            set low [lindex $gates 0]
+            set high [lindex $gates end]
+            set top [lookup $handle 1.0 $l $high $vds $vsb $temp]
+            if {[dict get $top id] < $wanted} {
+                error [format "%s: ID/W of %g A/um is not reached below VGS = %s V" $name $wanted $high]
+            }
+            set bottom [lookup $handle 1.0 $l $low $vds $vsb $temp]
+            if {[dict get $bottom id] > $wanted} {
+                error [format "%s: ID/W of %g A/um is below the current at VGS = %s V" $name $wanted $low]
+            }
+            set falling 0
+        }
+        default {
+            error "solve takes gmid or idw, not $what"
+        }
+    }
+
+    for {set step 0} {$step < 60 && $high - $low > 1e-7} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        set point [lookup $handle 1.0 $l $middle $vds $vsb $temp]
+        if {$what eq "gmid"} {
+            set value [expr {[dict get $point id] > 0 ? [dict get $point gm] / [dict get $point id] : 1e9}]
+        } else {
+            set value [dict get $point id]
+        }
+        if {($value > $wanted) == $falling} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}

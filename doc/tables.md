@@ -1,0 +1,69 @@
+# Device tables
+
+The sizing tool reads every transistor quantity from gm/ID tables of sg13_lv_nmos and sg13_lv_pmos, one table for each device and each corner of cornerMOSlv.lib (tt, ss, ff, sf and fs). `make tables` builds the ten tables into build/tables/DEVICE_CORNER.tbl, and `make` and `make check` build them first. Each table is one ngspice run of char/sweep.sp in its own folder under build/char/, with a copy of the kit's .spiceinit, PDK=ihp-sg13g2 and one thread, and `make -j` runs them side by side. char/write_table.tcl turns the run's output into the table.
+
+## Grid
+
+Every table holds one device of W = 5 um and one finger, so a lookup scales by W.
+
+| Dimension | Values |
+| --- | --- |
+| Temperature (C) | -40, 27, 125 |
+| L (um) | 0.13, 0.18, 0.26, 0.36, 0.5, 0.72, 1.0, 1.5, 2.0, 3.0 |
+| VSB (V) | 0 to 0.8 in 0.1 V steps |
+| VDS (V) | 0 to 1.32 in 40 mV steps |
+| VGS (V) | 0 to 1.32 in 20 mV steps |
+
+A table holds 615,060 points. The deck sweeps VGS and VDS in one nested DC analysis for each temperature, L and VSB. The temperature and the save list are given again after every `reset`, because ngspice drops both there. PMOS tables use the NMOS sign convention: the grid is VSG, VSD and VBS, and ID is positive.
+
+## Quantities
+
+| Column | Unit | Operating-point parameter of the PSP device |
+| --- | --- | --- |
+| id | A | ids |
+| gm | S | gm |
+| gds | S | gds |
+| gmb | S | gmb |
+| cgg | F | cgg + cgsol + cgdol |
+| cgs | F | cgs + cgsol |
+| cgd | F | cgd + cgdol |
+| cdd | F | cdd + cgdol + cjd |
+| vth | V | vth |
+| sid | A2/Hz | sid, the thermal noise current density |
+| sfl | A2/Hz | sfl, the flicker noise current density at 1 Hz |
+
+The model reports the intrinsic capacitances alone, so the overlap capacitances and the drain junction are added in the deck. At W/L = 5/0.26 um, VGS = 0.5 V and VDS = 0.6 V (tt, 27 C) the intrinsic cgg is 6.6 fF against 12.7 fF with the overlaps, which an AC run of the same device gives as well (probe run on 2026-12-20). Note that cdd holds the junction of a single-finger drain, which overstates the drain capacitance of a device with shared diffusions.
+
+## File format
+
+A table is plain text. The header names the kit, the device, the corner, the md5 checksum of the kit's model files (cornerMOSlv.lib, sg13g2_moslv_mod.lib, sg13g2_moslv_parm.lib and the two PSP models), the width and finger count, each grid, the order of the dimensions (temp, l, vsb, vds, vgs, the last fastest) and the columns. The line `data` is followed by one line a point with the gate sweep value and the eleven quantities, in five significant digits.
+
+casmire/table.tcl reads a table whole. It refuses a table of another kit, device, corner, model checksum, column order, dimension order or finger count, a header key given twice, a row with a missing or extra field, a field that is not a decimal number (nan, inf and hex included), a wrong number of rows, and every row whose gate value differs from the VGS grid. Each refusal names the file and, where there is one, the line.
+
+## Lookup and solve
+
+`lookup` interpolates in all five dimensions between the neighbouring grid points. id, gm, gds, gmb, sid and sfl are interpolated as logarithms where all neighbours are positive, because a linear step of 20 mV misses the exponential current of weak inversion by several percent. The capacitances, vth and any quantity with a neighbour at or below zero are interpolated linearly. A coordinate outside the grid is refused with the device, the corner, the dimension and the range.
+
+`solve` finds the VGS that gives a wanted gm/ID or ID/W at one L, VDS, VSB and temperature by bisection. gm/ID is searched on the branch where it falls with VGS, above its peak. A gm/ID above the peak, or an ID/W outside the currents of the VGS grid, is refused.
+
+tests/table.test compares four points halfway between grid points in VGS, VDS and VSB with an ngspice op of the same device, against limits of 1 % for ID and gm and 5 % for gds. The errors below come from a run of the same four points on the tables of 2026-12-20.
+
+| Point (L, VGS, VDS, VSB, temperature) | gm/ID (1/V) | ID error | gm error | gds error |
+| --- | --- | --- | --- | --- |
+| NMOS tt, weak (0.26 um, 0.25 V, 0.62 V, 0.15 V, 27 C) | 29.3 | -0.11 % | -0.37 % | -0.24 % |
+| NMOS tt, moderate (0.26 um, 0.39 V, 0.50 V, 0.25 V, 27 C) | 17.4 | -0.50 % | -0.41 % | -0.66 % |
+| NMOS tt, strong (0.26 um, 0.71 V, 0.86 V, 0.35 V, 27 C) | 5.4 | -0.07 % | -0.06 % | +0.02 % |
+| PMOS tt (0.5 um, VSG 0.55 V, VSD 0.74 V, VBS 0.45 V, 125 C) | 9.1 | -0.20 % | -0.16 % | -0.17 % |
+
+## Benchmark
+
+`make bench` prints the build time that each table rule recorded, the time to load each of the six tables of one sizing (tt, ss and ff of both devices), the memory of a process that holds all six, and the lookups a second at a point off the grid in L, VGS, VDS and VSB. The run of 2026-12-20 on this 8-core machine, after the ten tables were built side by side with `make -j10 tables`, printed the figures below.
+
+| Figure | Measured | Goal |
+| --- | --- | --- |
+| Build of one table | 62 to 70 s, ten at once on 8 cores | |
+| Load of one table | 9.9 to 13.2 s | 5 s |
+| Memory with six tables | 0.36 GB resident, 0.61 GB peak | 3 GB |
+| Lookups | 6,600 a second | |
+
+The load misses its goal by a factor of two to three. Tcl spends most of the time turning 7.4 million decimal fields into doubles and checking the gate value of every row. A sizing that loads six tables will therefore spend about a minute reading them.
