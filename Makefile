@@ -2,13 +2,15 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 JOBS ?= $(shell nproc)
 XSCHEM := xschem -n -s -q -x -r --rcfile design/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all tables netlists layout geometry test bench check signoff
+.PHONY: all tables netlists layout geometry op test bench check signoff
 
 all: tables netlists layout
 
 include char/tables.mk
 
-netlists: build/netlist/tia_pair.spice
+netlists: build/netlist/tia_pair.spice build/netlist/tia.spice
+
+build/netlist/tia.spice: design/tia/tia_pair.sch design/tia/tia_pair.sym
 
 build/netlist/%.spice: design/tia/%.sch design/tia/%.sym design/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -31,11 +33,14 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl
 geometry: build/gds/tia_pair.gds
 	tclsh layout/check_guard.tcl build/gds/tia_pair.gds tia_pair
 
-test: tables
+test: tables netlists
 	tclsh tests/all.tcl
 
 bench: tables
 	tclsh char/bench.tcl
+
+op: netlists
+	tclsh benches/tia/run_op.tcl tt ss_cold_low ss_hot_low ff_cold_high ff_hot_high
 
 signoff:
 	signoff run signoff/tia.toml

@@ -40,10 +40,11 @@ Findings of the first review
        ff. The current is budgeted as 2 gm/(gm/ID) plus overhead at
        ff_hot_high, and the claim that recycling halves the current is
        withdrawn.
-     - Not built yet. ``casmire study tia`` printing current and Zin of each
-       variant at every locked corner (casmire:study:tia), and the signoff
-       rows supply_current and zin_100k (tia:spec:supply_current,
-       tia:spec:zin_100k).
+     - In part. benches/tia/run_op.tcl prints, at every locked corner, the
+       core current of the schematic against 2 gm/(gm/ID) and the overhead.
+       Its run of 2026-12-20 gave 2.85 mA in all at ff_hot_high. The study
+       of the variants is not built yet (casmire:study:tia), nor are the
+       supply and zin benches (tia:spec:supply_current, tia:spec:zin_100k).
    * - 2
      - Headroom was worked out with the VGS of 1 um devices (0.39 V and
        0.49 V). At L = 0.26 um, ss, -40 C and gm/ID 20 the NMOS needs 0.465
@@ -54,9 +55,14 @@ Findings of the first review
        VCM rises to about 0.62 VDD, the input L is 0.18 um or more, and the
        tool keeps every device 50 mV above saturation at every locked
        corner.
-     - Not built yet. A unit test that sizes at ss_cold_low and checks every
-       margin (casmire:sizing:tia), and the corner-crossing study
-       (casmire:crossings:tia).
+     - In part. tests/tia_op.test runs the operating point of the TIA
+       schematic at ss_cold_low with VCM at 0.62 VDD and holds every device
+       50 mV or more above saturation, except the start-up detector and the
+       triode level shift of the cascode bias. The hot corners are short:
+       the PMOS cascodes are 36 mV below saturation at ss_hot_low and 17 mV
+       above it at ff_hot_high (run of 2026-12-20). The sizing test and the
+       crossing study are not built yet (casmire:sizing:tia,
+       casmire:crossings:tia).
    * - 3
      - The tables ended at VSB = 0.4 V, but the input pair's source sits at
        0.43 to 0.53 V at ff_hot_high, so every candidate was refused there.
@@ -150,8 +156,9 @@ Findings of the first review
        mirrors must be PMOS.
      - medium
      - The topology text is corrected to PMOS mirrors.
-     - Not built yet. The TIA schematic and its LVS (casmire:layout:tia). The LVS of
-       tia_pair holds the input array only, not the mirrors.
+     - In part. The TIA schematic draws the 1:3 mirrors in PMOS (M3a, M3b,
+       M4a, M4b), and its netlist runs the operating point above. Its LVS
+       waits for the TIA layout (casmire:layout:tia).
    * - 12
      - In the buffer at ss_cold_low and 1.08 V, short pairs leave a gap.
        The NMOS pair needs 0.58 V and the PMOS pair works only below
@@ -184,8 +191,11 @@ Findings of the first review
      - medium
      - Two small capacitors from the outputs to vss are added to C2 and
        sized by the tool for the common-mode loop.
-     - Not built yet. The signoff row cm_phase_margin
-       (tia:spec:cm_phase_margin).
+     - In part. The schematic places 6.3 pF from each output to vss and
+       0.15 pF across each sense resistor. The probe char/probes/tia_cm_loop.sp
+       gave a common-mode phase margin of 59 to 77 deg at the five locked
+       corners on 2026-12-20. The signoff row cm_phase_margin waits for the
+       loop bench (tia:spec:cm_phase_margin).
 
 The first review also reported, from its own probes, that the table build
 time and the noise at 10 MHz close. It did not put numbers on the buffer's
@@ -231,8 +241,8 @@ and the kit models on 2026-12-20. A case that holds is a real fault.
        0.14 nA, so started is 0. Leakage starts the core after 2.6 ms. At
        ff_hot_high it starts by itself within 0.15 us.
      - yes, at ss_cold_low
-     - A static start-up path, and a startup bench that applies iref after
-       VDD, as given below.
+     - A static start-up path, now in the schematic, and a startup bench
+       that applies iref after VDD, as given below.
      - tia:spec:starts
    * - 3
      - The floating NMOS of the buffer's class-AB control has its source on
@@ -420,8 +430,18 @@ with iref applied after VDD and the outputs at 0 V when iref arrives, in
 addition to the two VDD ramps. The start-up path must not move the
 operating point. In the probe the output with the path enabled is within
 1 mV of the output without it at both corners, and the start-up device
-carries 121 nA at ff_hot_high against a core current of 1 mA a side. The
-TIA is not drawn, so the case stays open under tia:spec:starts.
+carries 121 nA at ff_hot_high against a core current of 1 mA a side.
+
+The TIA schematic now holds such a path. A detector (Msd) holds the gate of
+two pull-downs (Msu1, Msu2) low while the sensed output common mode is high,
+and a weak pull-up (Mpu) biased from iref turns them on while it is low, so
+they draw current from the mirror diodes. char/probes/tia_late_iref.sp runs
+the schematic at ss_cold_low with iref arriving 4 us after VDD and the
+outputs at 0 V. On 2026-12-20 the output crossed 0.6 V at 5.12 us, as iref
+finished its 0.1 us rise, and averaged 0.661 V over 50 to 60 us, the operating-point value,
+with 1.807 mA drawn. The same run with the detector tied off stayed at
+0.04 V. The startup bench and its row are not written yet, so the case
+stays open under tia:spec:starts.
 
 Case 3: stack of the floating class-AB transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -482,6 +502,57 @@ well for the floating PMOS both shorten the stack, but only the own well was
 simulated. The buffer is not built, so the case stays open under
 casmire:sizing:buffer.
 
+Findings of the TIA schematic
+-----------------------------
+
+Drawing the TIA and running its operating point at the locked corners
+(benches/tia/run_op.tcl and the probes named below, 2026-12-20) showed
+three more faults of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The budget takes Ci as 0.7 pF with the gates, 2 C1 and wiring. A
+       table lookup at the operating point gives about 0.55 pF of gate
+       capacitance (overlaps included) for each 320 um half at L = 0.26 um,
+       and each input drives two halves, so the gates alone are about
+       1.1 pF a side. The phase margin line, wc RF Ci of 0.38 or less, then
+       needs more Co than the 84 pF of the budget.
+     - high
+     - The tool takes Ci from the table capacitances of the sized input
+       halves, and sizes Co and RF from that.
+     - Not built yet (casmire:sizing:tia, tia:spec:phase_margin).
+   * - 16
+     - The halves of the recycling pair see different drain voltages: the
+       direct halves sit below the folding node and the mirror halves below
+       a PMOS diode. At L = 0.26 um the direct half carries 361 uA and the
+       mirror half 257 uA at tt, so the output branches carry less than
+       half the tail current and the half-circuit gm falls to 21.4 mS at
+       ss_hot_low against the 23 mS that the Zin row needs.
+     - high
+     - The tool predicts each half at its own drain voltage, and the
+       sizing raises gm or the input L until Zin holds at ss_hot_low.
+     - Not built yet (casmire:sizing:tia, tia:spec:zin_100k).
+   * - 17
+     - With every output sink under common-mode control, the common-mode
+       loop had 26 dB of gain, crossed at 65 MHz and had no phase margin
+       at tt (-2 deg), and the schematic oscillated after start-up. The
+       1 pF capacitors from the outputs to vss of the first drawing were
+       far too small, and the sense resistors add a pole at the CMFB input.
+     - high
+     - Capacitors of 6.3 pF from each output to vss, 0.15 pF across each
+       sense resistor, and sinks of L = 0.5 um under the CMFB diode.
+       The probe then gives 59 to 77 deg at the five corners.
+     - In part. char/probes/tia_cm_loop.sp; the signoff row waits for the
+       loop bench (tia:spec:cm_phase_margin).
+
 Running the probes
 ------------------
 
@@ -511,6 +582,13 @@ be committed. Each deck sets ``num_threads=1`` and its temperature with
    * - recycling_start.sp
      - ss_cold_low
      - about 2 s
+   * - tia_late_iref.sp (reads build/netlist/tia.spice)
+     - ss_cold_low
+     - about 10 s
+   * - tia_cm_loop.sp (reads cmnet.spice, made by the sed line in its
+       comments; the corner lines are edited for the other corners)
+     - tt
+     - under 1 s
    * - recycling_start_long.sp
      - ss_cold_low
      - about 35 s

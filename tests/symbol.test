@@ -7,6 +7,8 @@ source [file join $root casmire schematic.tcl]
 set symbolCases [file join $root tests cases symbol]
 set pairSymbol [file join $root design tia tia_pair.sym]
 set pairSchematic [file join $root design tia tia_pair.sch]
+set tiaSymbol [file join $root design tia tia.sym]
+set tiaSchematic [file join $root design tia tia.sch]
 
 test symbol-1.1 {tia_pair symbol pins are the subcircuit ports in order} -body {
     ::casmire::schematic::pins $pairSymbol
@@ -75,5 +77,17 @@ test symbol-5.6 {a symbol without pins is an error} -body {
 test symbol-5.7 {a port without a lab attribute is an error} -body {
     ::casmire::schematic::ports [file join $symbolCases unlabelled_port.sch]
 } -returnCodes error -match glob -result {*unlabelled_port.sch:8: port without a lab attribute}
+
+test symbol-6.1 {tia symbol pins are the subcircuit ports in order} -body {
+    ::casmire::schematic::pins $tiaSymbol
+} -result {inp inn outp outn vdd vss iref}
+
+test symbol-6.2 {tia schematic ports are the subcircuit ports in order} -body {
+    ::casmire::schematic::ports $tiaSchematic
+} -result {inp inn outp outn vdd vss iref}
+
+test symbol-6.3 {tia symbol matches its schematic} -body {
+    ::casmire::schematic::check $tiaSymbol $tiaSchematic
+} -result {inp inn outp outn vdd vss iref}
 
 cleanupTests

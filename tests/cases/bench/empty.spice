@@ -1,0 +1,1 @@
+* an empty netlist for the header tests

@@ -1,0 +1,13 @@
+kind = "analog"
+kit = "nokit"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[spec]]
+name = "row_a"
+figure = "bench.figure_a"
+max = 5

@@ -2,7 +2,7 @@
 
 Casmire sizes 1.2 V baseband amplifiers on IHP SG13G2 from gm/ID tables, proves the sizes against ngspice, and carries each sized block through xschem, Magic layout and sign-off. The first block is the baseband TIA of a four-path notch filter, the second a rail-to-rail class-AB buffer. Both must hold their specification from 1.08 V to 1.32 V and from -40 C to 125 C.
 
-The device tables are built from ngspice sweeps of the kit's models and read by casmire/table.tcl (doc/tables.md). The first cell built is tia_pair, the common-centroid input array of the TIA. Its schematic is design/tia/tia_pair.sch, its layout generator layout/tia_pair.tcl, and its guard ring is held by the project's own geometry check, layout/check_guard.tcl. Every other deliverable of Casmire architecture is listed in signoff/pending until it is built.
+The device tables are built from ngspice sweeps of the kit's models and read by casmire/table.tcl (doc/tables.md). The TIA is drawn in xschem with provisional sizes (doc/tia.md), and casmire/spec.tcl reads its specification from signoff/tia.limits.toml. The first cell laid out is tia_pair, the common-centroid input array of the TIA. Its schematic is design/tia/tia_pair.sch, its layout generator layout/tia_pair.tcl, and its guard ring is held by the project's own geometry check, layout/check_guard.tcl. Every other deliverable of Casmire architecture is listed in signoff/pending until it is built.
 
 ## Commands
 
@@ -11,6 +11,7 @@ The device tables are built from ngspice sweeps of the kit's models and read by 
 | `make` | Builds the device tables into build/tables/, netlists the schematics into build/netlist/ and draws the layouts into build/gds/ |
 | `make tables` | Builds the ten gm/ID tables only (about a minute a table on one core) |
 | `make bench` | Prints the table build, load and lookup times and the memory of one sizing's tables |
+| `make op` | Runs the operating point of the TIA schematic at the five locked corners |
 | `make check` | Builds the tables, runs the unit tests, `make`, the guard-ring check and `signoff run signoff/tia.toml`, then prints signoff/pending |
 
 `make check` is the test command, and CI (.ci/run) runs nothing else. The unit tests end with a line `N passed, N failed`. A failing case listed in tests/misses.txt is reported but does not fail the run.
@@ -34,4 +35,4 @@ signoff/tia.toml includes signoff/tia.limits.toml, the project's copy of the loc
 
 ## Design documents
 
-Casmire architecture describes the blocks, the tool and the flow, and the statement of work gives the client's requirements. doc/design_review.rst holds the project's table of the faults found in that architecture and what covers each of them, and doc/tia_pair.md describes the input array.
+Casmire architecture describes the blocks, the tool and the flow, and the statement of work gives the client's requirements. doc/design_review.rst holds the project's table of the faults found in that architecture and what covers each of them, doc/tia.md describes the TIA and doc/tia_pair.md its input array.
