@@ -62,8 +62,9 @@ tests/table.test compares four points halfway between grid points in VGS, VDS an
 | Figure | Measured | Goal |
 | --- | --- | --- |
 | Build of one table | 62 to 70 s, ten at once on 8 cores | |
+| Build of all ten on two cores (`make -j2 tables` pinned by taskset to two cores) | 4 min 13 s, 46 to 53 s a table | 4 min |
 | Load of one table | 9.9 to 13.2 s | 5 s |
 | Memory with six tables | 0.36 GB resident, 0.61 GB peak | 3 GB |
 | Lookups | 6,600 a second | |
 
-The load misses its goal by a factor of two to three. Tcl spends most of the time turning 7.4 million decimal fields into doubles and checking the gate value of every row. A sizing that loads six tables will therefore spend about a minute reading them.
+The build on two cores misses its target of 4 minutes by 13 s, and the load misses its goal by a factor of two to three. Tcl spends most of the time turning 7.4 million decimal fields into doubles and checking the gate value of every row. A sizing that loads six tables will therefore spend about a minute reading them.
