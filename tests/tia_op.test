@@ -51,5 +51,26 @@ test tia-op-overhead-hand {the supply less the core at tt equals the bias branch
     expr {abs($measured / $hand - 1) < 0.15}
 } -result 1
 
+test tia-op-margin-second {the tail margin equals that of a lone copy of the tail device at the same voltages within 2 mV} -body {
+    # the tail is 62 units of w = 8 um, l = 1 um, the same as the schematic
+    set lone [file join $folder lone]
+    file mkdir $lone
+    set fid [open [file join $lone deck.sp] w]
+    puts $fid "lone tail device\n.lib cornerMOSlv.lib mos_tt\n.temp 27"
+    puts $fid "vg g 0 [dict get $typical ref_v]\nvd d 0 [dict get $typical tail_v]"
+    puts $fid "xm d g 0 0 sg13_lv_nmos w=8u l=1u ng=1 m=62"
+    puts $fid ".control\nset num_threads=1\nop"
+    puts $fid "let lone_margin_mv = (@n.xm.nsg13_lv_nmos\[vds\] - @n.xm.nsg13_lv_nmos\[vdss\]) * 1000"
+    puts $fid "print lone_margin_mv\n.endc\n.end"
+    close $fid
+    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $lone .spiceinit]
+    set here [pwd]
+    cd $lone
+    set output [exec env PDK=ihp-sg13g2 ngspice -b deck.sp 2>@1]
+    cd $here
+    set second [dict get [::casmire::bench::figures $output] lone_margin_mv]
+    expr {abs($second - [dict get $typical margin_mt_mv]) < 2.0}
+} -result 1
+
 cleanupTests
 file delete -force $folder

@@ -22,6 +22,11 @@ let gmid_input = @n.xdut.xpair.xm1a.nsg13_lv_nmos[gm] / @n.xdut.xpair.xm1a.nsg13
 let core_ma = (@n.xdut.xmt.nsg13_lv_nmos[ids] + @n.xdut.xmk1.nsg13_lv_nmos[ids] + @n.xdut.xmk2.nsg13_lv_nmos[ids]) * 1000
 print gm_half_ms gmid_input core_ma
 
+* tail bias, for a second look at one margin
+let tail_v = v(xdut.tail)
+let ref_v = v(iref)
+print tail_v ref_v
+
 * saturation margin of every device
 let margin_m3b_mv = (@n.xdut.xm3b.nsg13_lv_pmos[vds] - @n.xdut.xm3b.nsg13_lv_pmos[vdss]) * 1000
 let margin_m3a_mv = (@n.xdut.xm3a.nsg13_lv_pmos[vds] - @n.xdut.xm3a.nsg13_lv_pmos[vdss]) * 1000

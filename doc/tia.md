@@ -32,7 +32,7 @@ The start-up path answers the case of iref arriving after VDD with the outputs a
 
 ## Operating point
 
-benches/tia/op.sp feeds the block from vdd and iref (20 uA times iref_scale) with the inputs open, and prints the output common mode, VCM, the supply current, the half-circuit transconductance and the saturation margin (VDS less the model's saturation voltage) of every transistor. `make op` runs it at the five locked corners through benches/tia/run_op.tcl, and `signoff sim signoff/tia.toml op --schematic` gives the same figures. tests/tia_op.test holds the margins at ss_cold_low, the common mode at tt and ss_cold_low, and VCM and the overhead current against hand calculations.
+benches/tia/op.sp feeds the block from vdd and iref (20 uA times iref_scale) with the inputs open, and prints the output common mode, VCM, the supply current, the half-circuit transconductance and the saturation margin (VDS less the model's saturation voltage) of every transistor. `make op` runs it at the five locked corners through benches/tia/run_op.tcl, and `signoff sim signoff/tia.toml op --schematic` gives the same figures. tests/tia_op.test holds the margins at ss_cold_low, the common mode at tt and ss_cold_low, VCM and the overhead current against hand calculations, and the margin of the tail against a lone copy of the tail device simulated at the same voltages.
 
 The run of 2026-12-20 printed the figures below.
 
