@@ -1,6 +1,8 @@
 # every tests/*.test runs in its own tclsh; a failure listed in misses.txt is
 # reported but does not fail the run, and a listed miss that passes fails it
 set here [file dirname [file normalize [info script]]]
+# another folder of test files and misses.txt may be named, for the runner's own tests
+if {$argc > 0} { set here [file normalize [lindex $argv 0]] }
 set misses {}
 set misses_file [file join $here misses.txt]
 if {[file exists $misses_file]} {

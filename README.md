@@ -9,7 +9,7 @@ The device tables are built from ngspice sweeps of the kit's models and read by 
 | Command | Action |
 | --- | --- |
 | `make` | Builds the device tables into build/tables/, netlists the schematics into build/netlist/ and draws the layouts into build/gds/ |
-| `make tables` | Builds the ten gm/ID tables only (about a minute a table on one core) |
+| `make tables` | Builds the ten gm/ID tables only (build times in doc/tables.md) |
 | `make bench` | Prints the table build, load and lookup times and the memory of one sizing's tables |
 | `make op` | Runs the operating point of the TIA schematic at the five locked corners |
 | `make check` | Builds the tables, runs the unit tests, `make`, the guard-ring check and `signoff run signoff/tia.toml`, then prints signoff/pending |
