@@ -180,6 +180,9 @@ proc ::casmire::spec::scalar {text index} {
         set type boolean
     } elseif {[regexp $number $token -> whole fraction exponent]} {
         set type [expr {"$fraction$exponent" eq "" ? "integer" : "float"}]
+        if {[catch {expr {abs(double($token)) < Inf}} finite] || !$finite} {
+            refuse "$token is out of range"
+        }
     } elseif {[regexp {^[0-9]{4}-[0-9]{2}-[0-9]{2}|^[0-9]{2}:[0-9]{2}} $token]} {
         refuse "dates and times are not supported"
     } else {
@@ -404,6 +407,7 @@ proc ::casmire::spec::row_of {node corners} {
     if {[dict exists $table corners]} {
         items $table corners string
         set where [field $table corners array]
+        if {[llength $where] == 0} { refuse "spec row $name names no corner" [line $table corners] }
         foreach corner $where {
             if {$corner ni $names} {
                 refuse "spec row $name names $corner, which is not a corner" [line $table corners]
@@ -461,13 +465,17 @@ proc ::casmire::spec::limit {row} {
     return [list [dict get $row min] [dict get $row max]]
 }
 
-# only decimal numbers are taken, because Tcl would read 010 as octal and NaN compares false
+# only finite decimal numbers are taken, because Tcl would read 010 as octal,
+# NaN compares false and an overflow to Inf passes a min-only row
 proc ::casmire::spec::check {row value} {
     set decimal {^\s*[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?\s*$}
     if {![regexp $decimal $value]} {
         error "spec row [dict get $row name]: \"$value\" is not a number"
     }
     scan $value %g number
+    if {!(abs($number) < Inf)} {
+        error "spec row [dict get $row name]: \"$value\" is not a number of finite size"
+    }
     lassign [limit $row] min max
     if {$min ne "" && $number < $min} { return fail }
     if {$max ne "" && $number > $max} { return fail }

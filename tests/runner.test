@@ -36,4 +36,24 @@ test runner-empty {a folder without test files fails} -body {
     lindex [run_folder empty] 0
 } -result 1
 
+test runner-exit-status {a file that exits non-zero after its summary fails the run} -body {
+    run_folder exit_status
+} -result {1 {1 passed, 1 failed}}
+
+test runner-late-error {a file that raises an error after its summary fails the run} -body {
+    run_folder late_error
+} -result {1 {1 passed, 1 failed}}
+
+test runner-same-name {a miss listed for one file does not hide the same name failing in another} -body {
+    run_folder same_name
+} -result {1 {0 passed, 1 failed}}
+
+test runner-count-mismatch {a summary whose failed count has no failure lines fails the run} -body {
+    run_folder count_mismatch
+} -result {1 {1 passed, 1 failed}}
+
+test runner-garbled-misses {a misses.txt line without a file name fails the run} -body {
+    run_folder garbled_misses
+} -result {1 {1 passed, 1 failed}}
+
 cleanupTests

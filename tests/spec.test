@@ -227,6 +227,9 @@ foreach {name line words} {
     unknown_key             14 "unknown key mx"
     bad_figure              12 "figure_a"
     string_limit            13 "max must be integer or float"
+    corners_empty           14 "row_a names no corner"
+    limit_overflow          13 "1e999 is out of range"
+    vdd_overflow            7  "-1.2e400 is out of range"
 } {
     test spec-refuse-$name "refused with file and line: $words" -body {
         ::casmire::spec::read [case $name]
@@ -281,6 +284,10 @@ test spec-check-both-past {min-and-max row, just past either limit} -body {
         [::casmire::spec::check $offset [just_past [dict get $offset max] max]]
 } -result {fail fail}
 
+test spec-check-largest {the largest finite value is a number, and a min-only row takes it} -body {
+    ::casmire::spec::check $ratio 1.7e308
+} -result pass
+
 test spec-check-exponent {a value written with an exponent} -body {
     set spec [::casmire::spec::read [case good]]
     set row [::casmire::spec::row $spec row_max]
@@ -301,6 +308,8 @@ foreach {name value} {
     nan        NaN
     infinity   Inf
     hex        0x10
+    overflow   1e400
+    negative_overflow -1e400
 } {
     test spec-check-not-a-number-$name "value \"$value\" is an error" -body {
         ::casmire::spec::check $zin $value
