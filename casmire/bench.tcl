@@ -1,6 +1,8 @@
 source [file join [file dirname [file normalize [info script]]] spec.tcl]
 
 namespace eval ::casmire::bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable mos_types {sg13_lv_nmos sg13_lv_pmos}
     variable libraries {
         mos cornerMOSlv.lib {tt mos_tt ss mos_ss ff mos_ff sf mos_sf fs mos_fs}
         res cornerRES.lib {typical res_typ wcs res_wcs bcs res_bcs}
@@ -47,13 +49,37 @@ proc ::casmire::bench::figures {output} {
     return $result
 }
 
-proc ::casmire::bench::run {deck corner netlists folder} {
+# a deck inside the project is named from its root
+proc ::casmire::bench::shown {path} {
+    variable root
+    set parts [file split [file normalize $path]]
+    set base [file split $root]
+    if {[lrange $parts 0 [llength $base]-1] eq $base} {
+        return [file join {*}[lrange $parts [llength $base] end]]
+    }
+    return $path
+}
+
+# the deck at one corner, with lines added at the end of its control block;
+# the result holds the deck and corner, so that a missing figure can name them
+proc ::casmire::bench::run {deck corner netlists folder {added {}}} {
     global env
-    file mkdir $folder
     if {![file exists $deck]} { error "deck $deck is missing" }
     set fid [open $deck]
     set lines [split [read $fid] \n]
     close $fid
+    if {[llength $added] > 0} {
+        set end -1
+        for {set index [expr {[llength $lines] - 1}]} {$index > 0} {incr index -1} {
+            if {[string tolower [string trim [lindex $lines $index]]] eq ".endc"} {
+                set end $index
+                break
+            }
+        }
+        if {$end < 0} { error "deck $deck has no .endc for the added lines" }
+        set lines [linsert $lines $end {*}$added]
+    }
+    file mkdir $folder
     set text "[lindex $lines 0]\n[header $corner $netlists]\n[join [lrange $lines 1 end] \n]"
     set fid [open [file join $folder deck.sp] w]
     puts $fid $text
@@ -69,20 +95,169 @@ proc ::casmire::bench::run {deck corner netlists folder} {
     if {$status} {
         error "ngspice failed at [dict get $corner name]: see [file join $folder ngspice.log]"
     }
-    return [figures $output]
+    return [dict create deck [shown $deck] corner [dict get $corner name] figures [figures $output]]
 }
 
-# margins below the least allowed, worst first; exempt devices are named
-# with their reason by the caller
-proc ::casmire::bench::short_margins {figures least exempt} {
-    set found 0
-    set short {}
-    dict for {name value} $figures {
-        if {![regexp {^margin_(.+)_mv$} $name -> device]} continue
-        incr found
-        if {$device in $exempt} continue
-        if {$value < $least} { lappend short [list $device $value] }
+proc ::casmire::bench::figure {result name} {
+    if {![dict exists $result figures $name]} {
+        error "[dict get $result deck] at [dict get $result corner]: no figure $name"
     }
-    if {$found == 0} { error "no saturation margins among the figures" }
+    return [dict get $result figures $name]
+}
+
+# mos list
+
+# every MOS under subcircuit top as {path type}, the path made of the
+# instance names that ngspice sees below the instance of top (xpair.xm1a)
+proc ::casmire::bench::mos_devices {netlist top} {
+    if {![file exists $netlist]} { error "netlist $netlist is missing" }
+    set fid [open $netlist]
+    set text [string tolower [read $fid]]
+    close $fid
+
+    # cards with continuation lines joined, each with its first line number
+    set cards {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            if {[llength $cards] == 0} { error "netlist $netlist line $number: continuation with nothing before it" }
+            lset cards end 1 "[lindex $cards end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend cards [list $number $line]
+    }
+
+    # subcircuit bodies; an included file is not read, so its devices would be
+    # missed without a word
+    set bodies [dict create]
+    set inside ""
+    foreach card $cards {
+        lassign $card number line
+        set fields [regexp -all -inline {\S+} $line]
+        switch -- [lindex $fields 0] {
+            .subckt {
+                if {$inside ne ""} { error "netlist $netlist line $number: subcircuit [lindex $fields 1] inside subcircuit $inside" }
+                set inside [lindex $fields 1]
+                if {$inside eq ""} { error "netlist $netlist line $number: .subckt without a name" }
+                if {[dict exists $bodies $inside]} { error "netlist $netlist line $number: subcircuit $inside defined twice" }
+                dict set bodies $inside {}
+            }
+            .ends {
+                if {$inside eq ""} { error "netlist $netlist line $number: .ends outside a subcircuit" }
+                set inside ""
+            }
+            .include - .inc - .lib {
+                error "netlist $netlist line $number: [lindex $fields 0] is not followed for the MOS list"
+            }
+            default {
+                if {$inside ne "" && [string index $line 0] eq "x"} { dict lappend bodies $inside [list $number $fields] }
+            }
+        }
+    }
+    if {$inside ne ""} { error "netlist $netlist: subcircuit $inside has no .ends" }
+    if {![dict exists $bodies $top]} { error "netlist $netlist: no subcircuit $top" }
+
+    set devices [walk $netlist $bodies $top {} [list $top]]
+    if {[llength $devices] == 0} { error "netlist $netlist: no MOS device in subcircuit $top" }
+    return $devices
+}
+
+proc ::casmire::bench::walk {netlist bodies name prefix stack} {
+    variable mos_types
+    set devices {}
+    foreach instance [dict get $bodies $name] {
+        lassign $instance number fields
+        set last [expr {[llength $fields] - 1}]
+        for {set index 1} {$index < [llength $fields]} {incr index} {
+            set field [lindex $fields $index]
+            if {[string first = $field] >= 0 || $field eq "params:"} {
+                set last [expr {$index - 1}]
+                break
+            }
+        }
+        set label [lindex $fields 0]
+        if {$last < 1} { error "netlist $netlist line $number: instance $label names no subcircuit" }
+        set model [lindex $fields $last]
+        set nodes [expr {$last - 1}]
+        if {[dict exists $bodies $model]} {
+            if {$model in $stack} { error "netlist $netlist: subcircuit $model holds itself" }
+            lappend devices {*}[walk $netlist $bodies $model $prefix$label. [linsert $stack end $model]]
+        } elseif {$model in $mos_types} {
+            if {$nodes != 4} { error "netlist $netlist line $number: MOS $label has $nodes nodes, not 4" }
+            lappend devices [list $prefix$label $model]
+        } elseif {[string match sg13_*mos* $model]} {
+            error "netlist $netlist line $number: $label is a $model, not one of $mos_types"
+        }
+    }
+    return $devices
+}
+
+# the device xpair.xm1a is named pair.m1a
+proc ::casmire::bench::device_name {path} {
+    join [lmap part [split $path .] {string range $part 1 end}] .
+}
+
+proc ::casmire::bench::margin_figure {name} {
+    return "margin_[string map {. _} $name]_mv"
+}
+
+# margin figure to device name
+proc ::casmire::bench::margin_names {devices} {
+    set names [dict create]
+    foreach device $devices {
+        set name [device_name [lindex $device 0]]
+        set figure [margin_figure $name]
+        if {[dict exists $names $figure]} {
+            error "devices [dict get $names $figure] and $name have the same figure $figure"
+        }
+        dict set names $figure $name
+    }
+    return $names
+}
+
+# control lines that print VDS minus VDSsat in mV of every device under instance
+proc ::casmire::bench::margin_lines {instance devices} {
+    set figures [dict keys [margin_names $devices]]
+    set lines {}
+    foreach device $devices figure $figures {
+        lassign $device path type
+        set point "@n.$instance.$path.n$type"
+        lappend lines "let $figure = ($point\[vds\] - $point\[vdss\]) * 1000"
+    }
+    for {set index 0} {$index < [llength $figures]} {incr index 8} {
+        lappend lines "print [lrange $figures $index $index+7]"
+    }
+    return $lines
+}
+
+# margins below the least allowed, worst first; every device needs its figure,
+# and every margin figure its device
+proc ::casmire::bench::margins {result devices least exempt} {
+    if {[llength $devices] == 0} { error "no devices to check" }
+    set where "[dict get $result deck] at [dict get $result corner]"
+    set figures [dict get $result figures]
+
+    set names [margin_names $devices]
+    foreach name [dict keys $exempt] {
+        if {$name ni [dict values $names]} { error "exempt device $name is not in the netlist" }
+    }
+    dict for {figure name} $names {
+        if {![dict exists $figures $figure]} { error "$where: no margin figure for device $name" }
+    }
+    foreach figure [dict keys $figures] {
+        if {[regexp {^margin_.+_mv$} $figure] && ![dict exists $names $figure]} {
+            error "$where: margin figure $figure belongs to no device of the netlist"
+        }
+    }
+
+    set short {}
+    dict for {figure name} $names {
+        if {[dict exists $exempt $name]} continue
+        set value [dict get $figures $figure]
+        if {$value < $least} { lappend short [list $name $value] }
+    }
     return [lsort -real -index 1 $short]
 }

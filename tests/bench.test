@@ -41,25 +41,150 @@ test bench-header-unknown {a passive corner with no section fails} -body {
     ::casmire::bench::header [dict replace $corner res nominal] {}
 } -returnCodes error -result {corner hot: no res section for nominal}
 
-test bench-margin-at-limit {a margin exactly at the least passes} -body {
-    ::casmire::bench::short_margins {margin_mt_mv 50 margin_mc1_mv 120} 50 {}
+# mos list
+set cases [file join $root tests cases bench]
+
+test bench-mos-two-level {every MOS of a subcircuit and of the subcircuits under it, with its type} -body {
+    lsort -index 0 [::casmire::bench::mos_devices [file join $cases two_level.spice] amp]
+} -result {{xm1 sg13_lv_nmos} {xmp sg13_lv_pmos} {xstage.xleft.xmn sg13_lv_nmos} {xstage.xma sg13_lv_nmos} {xstage.xright.xmn sg13_lv_nmos}}
+
+test bench-mos-none {a subcircuit with no MOS under it fails} -body {
+    ::casmire::bench::mos_devices [file join $cases no_mos.spice] divider
+} -returnCodes error -match glob -result {netlist */no_mos.spice: no MOS device in subcircuit divider}
+
+test bench-mos-no-subcircuit {a netlist without the subcircuit fails} -body {
+    ::casmire::bench::mos_devices [file join $cases empty.spice] amp
+} -returnCodes error -match glob -result {netlist */empty.spice: no subcircuit amp}
+
+test bench-mos-missing {a missing netlist fails} -body {
+    ::casmire::bench::mos_devices [file join $cases none.spice] amp
+} -returnCodes error -match glob -result {netlist */none.spice is missing}
+
+test bench-mos-truncated {a netlist cut inside a subcircuit fails} -body {
+    ::casmire::bench::mos_devices [file join $cases truncated.spice] amp
+} -returnCodes error -match glob -result {netlist */truncated.spice: subcircuit amp has no .ends}
+
+test bench-mos-short-line {a MOS line without four nodes fails} -body {
+    ::casmire::bench::mos_devices [file join $cases short_line.spice] amp
+} -returnCodes error -match glob -result {netlist */short_line.spice line 3: MOS xm1 has 3 nodes, not 4}
+
+test bench-mos-unknown-type {a MOS of a type the bench cannot read fails} -body {
+    ::casmire::bench::mos_devices [file join $cases unknown_mos.spice] amp
+} -returnCodes error -match glob -result {netlist */unknown_mos.spice line 3: xm1 is a sg13_hv_nmos, not one of sg13_lv_nmos sg13_lv_pmos}
+
+test bench-mos-loop {a subcircuit that holds itself fails} -body {
+    ::casmire::bench::mos_devices [file join $cases loop.spice] amp
+} -returnCodes error -match glob -result {netlist */loop.spice: subcircuit amp holds itself}
+
+test bench-mos-include {a netlist that includes another file fails} -body {
+    ::casmire::bench::mos_devices [file join $cases include.spice] amp
+} -returnCodes error -match glob -result {netlist */include.spice line 2: .include is not followed for the MOS list}
+
+# margin lines
+test bench-margin-lines {each MOS gets one margin line from its operating point} -body {
+    ::casmire::bench::margin_lines xdut {{xmt sg13_lv_nmos} {xpair.xm3b sg13_lv_pmos}}
+} -result {{let margin_mt_mv = (@n.xdut.xmt.nsg13_lv_nmos[vds] - @n.xdut.xmt.nsg13_lv_nmos[vdss]) * 1000} {let margin_pair_m3b_mv = (@n.xdut.xpair.xm3b.nsg13_lv_pmos[vds] - @n.xdut.xpair.xm3b.nsg13_lv_pmos[vdss]) * 1000} {print margin_mt_mv margin_pair_m3b_mv}}
+
+test bench-margin-lines-clash {two devices with one figure name fail} -body {
+    ::casmire::bench::margin_lines xdut {{xa_b sg13_lv_nmos} {xa.xb sg13_lv_nmos}}
+} -returnCodes error -result {devices a_b and a.b have the same figure margin_a_b_mv}
+
+# figures as ngspice would print them for the margin lines of a netlist
+proc printed {netlist top value} {
+    set output {}
+    foreach line [::casmire::bench::margin_lines xdut [::casmire::bench::mos_devices $netlist $top]] {
+        if {[regexp {^let (\S+) =} $line -> name]} { lappend output "$name = $value" }
+    }
+    return [dict create deck tests/cases/bench/amp.sp corner tt figures [::casmire::bench::figures [join $output \n]]]
+}
+
+test bench-margin-device-missing {a device with no margin figure fails, named} -body {
+    set result [printed [file join $cases two_level_less.spice] amp 100]
+    ::casmire::bench::margins $result [::casmire::bench::mos_devices [file join $cases two_level.spice] amp] 50 {}
+} -returnCodes error -result {tests/cases/bench/amp.sp at tt: no margin figure for device stage.ma}
+
+test bench-margin-device-extra {a margin figure of a device not in the netlist fails, named} -body {
+    set result [printed [file join $cases two_level.spice] amp 100]
+    ::casmire::bench::margins $result [::casmire::bench::mos_devices [file join $cases two_level_less.spice] amp] 50 {}
+} -returnCodes error -result {tests/cases/bench/amp.sp at tt: margin figure margin_stage_ma_mv belongs to no device of the netlist}
+
+test bench-margin-every-device {margins of every device of a two-level netlist pass} -body {
+    set result [printed [file join $cases two_level.spice] amp 100]
+    ::casmire::bench::margins $result [::casmire::bench::mos_devices [file join $cases two_level.spice] amp] 50 {}
 } -result {}
 
-test bench-margin-past-limit {a margin just under the least is reported} -body {
-    ::casmire::bench::short_margins {margin_mt_mv 49.9 margin_mc1_mv 120} 50 {}
+# margins against the least
+set pair {{xmt sg13_lv_nmos} {xmc1 sg13_lv_pmos}}
+proc result {figures} { dict create deck benches/tia/op.sp corner tt figures $figures }
+
+test bench-margin-at-limit {a margin of exactly 50.0 mV passes} -body {
+    ::casmire::bench::margins [result {margin_mt_mv 50.0 margin_mc1_mv 120}] $pair 50 {}
+} -result {}
+
+test bench-margin-past-limit {a margin of 49.9 mV is short} -body {
+    ::casmire::bench::margins [result {margin_mt_mv 49.9 margin_mc1_mv 120}] $pair 50 {}
 } -result {{mt 49.9}}
 
 test bench-margin-worst-first {the worst margin comes first whichever is printed first} -body {
-    list [::casmire::bench::short_margins {margin_ma_mv 20 margin_mb_mv -36} 50 {}] \
-        [::casmire::bench::short_margins {margin_mb_mv -36 margin_ma_mv 20} 50 {}]
+    set devices {{xma sg13_lv_nmos} {xmb sg13_lv_nmos}}
+    list [::casmire::bench::margins [result {margin_ma_mv 20 margin_mb_mv -36}] $devices 50 {}] \
+        [::casmire::bench::margins [result {margin_mb_mv -36 margin_ma_mv 20}] $devices 50 {}]
 } -result {{{mb -36} {ma 20}} {{mb -36} {ma 20}}}
 
+test bench-margin-below-one {of two unequal margins only the one below the least is short, in either order} -body {
+    list [::casmire::bench::margins [result {margin_mt_mv 49 margin_mc1_mv 51}] $pair 50 {}] \
+        [::casmire::bench::margins [result {margin_mc1_mv 49 margin_mt_mv 51}] $pair 50 {}]
+} -result {{{mt 49}} {{mc1 49}}}
+
 test bench-margin-exempt {an exempt device is left out} -body {
-    ::casmire::bench::short_margins {margin_msd_mv -232 margin_mt_mv 103} 50 {msd}
+    ::casmire::bench::margins [result {margin_msd_mv -232 margin_mt_mv 103}] \
+        {{xmsd sg13_lv_nmos} {xmt sg13_lv_nmos}} 50 {msd {start-up switch}}
 } -result {}
 
-test bench-margin-none {figures without any margin fail} -body {
-    ::casmire::bench::short_margins {idd_ma 1.8} 50 {}
-} -returnCodes error -result {no saturation margins among the figures}
+test bench-margin-exempt-unknown {an exempt name that is no device of the netlist fails} -body {
+    ::casmire::bench::margins [result {margin_mt_mv 103 margin_mc1_mv 120}] $pair 50 {msd {start-up switch}}
+} -returnCodes error -result {exempt device msd is not in the netlist}
+
+test bench-margin-clash {two devices with one figure name fail the check as well} -body {
+    ::casmire::bench::margins [result {margin_a_b_mv 103}] {{xa_b sg13_lv_nmos} {xa.xb sg13_lv_nmos}} 50 {}
+} -returnCodes error -result {devices a_b and a.b have the same figure margin_a_b_mv}
+
+test bench-margin-none {figures without any margin fail, naming the first device} -body {
+    ::casmire::bench::margins [result {idd_ma 1.8}] $pair 50 {}
+} -returnCodes error -result {benches/tia/op.sp at tt: no margin figure for device mt}
+
+test bench-margin-no-devices {an empty device list fails} -body {
+    ::casmire::bench::margins [result {margin_mt_mv 103}] {} 50 {}
+} -returnCodes error -result {no devices to check}
+
+# one figure of a run
+test bench-figure {a figure is read by name} -body {
+    ::casmire::bench::figure [result {idd_ma 1.8}] idd_ma
+} -result 1.8
+
+test bench-figure-missing {a missing figure fails naming deck, corner and figure} -body {
+    ::casmire::bench::figure [result {out_cm_v 0.6}] idd_ma
+} -returnCodes error -result {benches/tia/op.sp at tt: no figure idd_ma}
+
+# small runs through ngspice
+set base [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set folder [file join $base casmire_bench_[pid]]
+set empty [list [file join $cases empty.spice]]
+
+test bench-run-missing-figure {a figure the deck does not print fails naming deck and figure} -body {
+    set run [::casmire::bench::run [file join $cases divider.sp] $corner $empty [file join $folder missing]]
+    ::casmire::bench::figure $run idd_ma
+} -returnCodes error -result {tests/cases/bench/divider.sp at hot: no figure idd_ma}
+
+test bench-run-added-lines {lines given to the run are added to the control block} -body {
+    set run [::casmire::bench::run [file join $cases divider.sp] $corner $empty [file join $folder added] \
+        {{let idd_ma = -i(vsupply) * 1000} {print idd_ma}}]
+    list [format %.3f [::casmire::bench::figure $run mid_v]] [format %.3f [::casmire::bench::figure $run idd_ma]]
+} -result {0.540 0.540}
+
+test bench-run-no-control {lines for a deck without a control block fail} -body {
+    ::casmire::bench::run [file join $cases no_control.sp] $corner $empty [file join $folder no_control] {{print x}}
+} -returnCodes error -match glob -result {deck */no_control.sp has no .endc for the added lines}
 
 cleanupTests
+file delete -force $folder

@@ -1,0 +1,5 @@
+** a MOS line that lost its bulk node
+.subckt amp in out vdd vss
+XM1 out in vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+XMp out out vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
+.ends
