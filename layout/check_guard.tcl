@@ -11,6 +11,10 @@ namespace eval ::guard {
     variable sides {left right bottom top}
     variable classes {psubdiff psubdiffcont metal1 nmos}
     variable flat_cell casmire_guard_flat
+    # labels the ring net may carry besides its supply: every dummy of the
+    # array lies under one metal1 box tied to the ring, and a kit device
+    # drawn with guard 1 puts its bulk label B on its own ring
+    variable ring_labels {dummy_*.* *.B}
 }
 
 # dump reader
@@ -62,6 +66,7 @@ proc ::guard::parse {text} {
                 lappend arrays [list [nm $x1 $number] [nm $y1 $number] [nm $x2 $number] [nm $y2 $number]]
             }
             net {
+                if {$net ne ""} { error "unparsed dump line $number: second net line" }
                 set net [NetFields $line $number]
             }
             end {
@@ -306,7 +311,13 @@ proc ::guard::flood {grid} {
 # behind it, so a strap outside the ring is passed over and metal inside it
 # is never reached. Lines beside the array always count, lines beyond its
 # corners only where the run stops short of the array.
-proc ::guard::sides {grid outside} {
+#
+# An open ring encloses nothing, so there the side is taken to lie on the
+# track that most of its lines meet first, and on each line the run on that
+# track is measured. A line beside the array with nothing covered on the
+# track passes through a cut, even where metal inside the ring lies behind
+# it. Lines that are clear on the track are joined into the cuts.
+proc ::guard::sides {grid outside closed} {
     variable sides
     set nx [dict get $grid nx]
     set ny [dict get $grid ny]
@@ -323,40 +334,63 @@ proc ::guard::sides {grid outside} {
         }
         set horizontal [expr {$side in {left right}}]
         set last [expr {[llength $along] - 1}]
-        set runs {}
-        set open {}
+
+        set walks {}
         foreach line $lines {
             set beside [expr {$line >= [lindex $span 0] && $line < [lindex $span 1]}]
             set cells [lmap position $along {
                 expr {$horizontal ? $line * $nx + $position : $position * $nx + $line}
             }]
+            lappend walks [list $beside $cells [Pieces $cover $cells]]
+        }
+        set track ""
+        if {!$closed} { set track [Track $grid $horizontal $lines $walks $last] }
 
-            set pieces {}
-            set start -1
-            for {set p 0} {$p <= $last} {incr p} {
-                if {[lindex $cover [lindex $cells $p]]} {
-                    if {$start < 0} { set start $p }
-                } elseif {$start >= 0} {
-                    lappend pieces [list $start [expr {$p - 1}]]
-                    set start -1
-                }
-            }
-            if {$start >= 0} { lappend pieces [list $start $last] }
-
-            if {[llength $pieces] == 0} {
-                if {$beside && $last >= 0} {
-                    lappend open [Span $grid [lindex $cells 0] [lindex $cells $last]]
-                }
-                continue
-            }
-            set chosen {}
+        set runs {}
+        set open {}
+        set clear {}
+        foreach walk $walks {
+            lassign $walk beside cells pieces
+            set chosen ""
             set kind ""
-            foreach piece $pieces {
-                lassign $piece first final
-                if {$final == $last} { set chosen $piece; set kind reach; break }
-                if {![lindex $outside [lindex $cells $final+1]]} { set chosen $piece; set kind enclosed; break }
+            if {$track ne ""} {
+                lassign $track low high
+                foreach piece $pieces {
+                    lassign $piece first final
+                    if {$first <= $high && $final >= $low} { set chosen $piece; break }
+                }
+                if {$chosen eq ""} {
+                    set box [Span $grid [lindex $cells $low] [lindex $cells $high]]
+                    lappend clear [list $beside $box]
+                    if {$beside} { lappend open $box }
+                    continue
+                }
+                lappend clear {}
+                lassign $chosen first final
+                if {$final == $last} {
+                    set kind reach
+                } elseif {![lindex $outside [lindex $cells $final+1]]} {
+                    set kind enclosed
+                }
+            } else {
+                if {[llength $pieces] == 0} {
+                    if {$beside && $last >= 0} {
+                        set box [Span $grid [lindex $cells 0] [lindex $cells $last]]
+                        lappend open $box
+                        lappend clear [list 1 $box]
+                    } else {
+                        lappend clear {}
+                    }
+                    continue
+                }
+                lappend clear {}
+                foreach piece $pieces {
+                    lassign $piece first final
+                    if {$final == $last} { set chosen $piece; set kind reach; break }
+                    if {![lindex $outside [lindex $cells $final+1]]} { set chosen $piece; set kind enclosed; break }
+                }
+                if {$chosen eq ""} { set chosen [lindex $pieces 0]; set kind open }
             }
-            if {$chosen eq ""} { set chosen [lindex $pieces 0]; set kind open }
             if {!$beside && $kind ne "enclosed"} continue
             lassign $chosen first final
             lappend runs [Span $grid [lindex $cells $first] [lindex $cells $final]]
@@ -369,9 +403,70 @@ proc ::guard::sides {grid outside} {
             if {$width eq "" || $extent < $width} { set width $extent }
         }
         if {[llength $open]} { set width 0 }
-        dict set result $side [dict create width $width runs $runs open $open]
+        set cuts {}
+        if {!$closed} { set cuts [Cuts $clear] }
+        dict set result $side [dict create width $width runs $runs open $open cuts $cuts]
     }
     return $result
+}
+
+proc ::guard::Pieces {cover cells} {
+    set pieces {}
+    set start -1
+    set last [expr {[llength $cells] - 1}]
+    for {set p 0} {$p <= $last} {incr p} {
+        if {[lindex $cover [lindex $cells $p]]} {
+            if {$start < 0} { set start $p }
+        } elseif {$start >= 0} {
+            lappend pieces [list $start [expr {$p - 1}]]
+            set start -1
+        }
+    }
+    if {$start >= 0} { lappend pieces [list $start $last] }
+    return $pieces
+}
+
+# The track is the first run that the lines of a side most often meet, each
+# line counted by its thickness. Beyond the corners a run that goes through
+# to the array belongs to the next side, so it gets no vote.
+proc ::guard::Track {grid horizontal lines walks last} {
+    set edges [dict get $grid [expr {$horizontal ? "ys" : "xs"}]]
+    set votes [dict create]
+    foreach line $lines walk $walks {
+        lassign $walk beside cells pieces
+        if {[llength $pieces] == 0} continue
+        set piece [lindex $pieces 0]
+        if {!$beside && [lindex $piece 1] == $last} continue
+        dict incr votes $piece [expr {[lindex $edges $line+1] - [lindex $edges $line]}]
+    }
+    set track ""
+    set most 0
+    dict for {piece weight} $votes {
+        if {$weight > $most} {
+            set track $piece
+            set most $weight
+        }
+    }
+    return $track
+}
+
+# Neighbouring lines that are clear on the track make one cut, and a cut
+# counts once it holds a line beside the array.
+proc ::guard::Cuts {clear} {
+    set cuts {}
+    set boxes {}
+    set beside 0
+    foreach entry [concat $clear [list {}]] {
+        if {$entry ne ""} {
+            lappend boxes [lindex $entry 1]
+            if {[lindex $entry 0]} { set beside 1 }
+            continue
+        }
+        if {$beside} { lappend cuts [bbox $boxes] }
+        set boxes {}
+        set beside 0
+    }
+    return $cuts
 }
 
 proc ::guard::Range {from to} {
@@ -459,15 +554,23 @@ proc ::guard::Covered {cover nx ny i j} {
     return [lindex $cover [expr {$j * $nx + $i}]]
 }
 
+# The gaps of an open ring are the cuts found on its sides. Where there are
+# none, as with two sides that meet only at a corner, the narrowest passage
+# on the fill path is taken.
 proc ::guard::ring {boxes window array} {
     set grid [grid $boxes $window $array]
     set fill [flood $grid]
-    set sides [sides $grid [dict get $fill outside]]
-    set result [dict create closed [expr {![dict get $fill leak]}] sides $sides gap ""]
-    if {![dict get $result closed]} {
-        dict set result gap [gap $grid [dict get $fill path]]
+    set closed [expr {![dict get $fill leak]}]
+    set sides [sides $grid [dict get $fill outside] $closed]
+    set gaps {}
+    if {!$closed} {
+        dict for {side measured} $sides { lappend gaps {*}[dict get $measured cuts] }
+        if {[llength $gaps] == 0} {
+            set passage [gap $grid [dict get $fill path]]
+            if {$passage ne ""} { lappend gaps $passage }
+        }
     }
-    return $result
+    return [dict create closed $closed sides $sides gaps $gaps]
 }
 
 # analysis
@@ -510,8 +613,8 @@ proc ::guard::measure {data} {
         set part [lindex $candidate 1]
         set measured [ring $part [grow [bbox $part] 100] $array]
         dict set measured bbox [bbox $part]
-        if {$diff eq ""} { set diff $measured }
-        if {[dict get $measured closed]} { set diff $measured; break }
+        if {$diff eq ""} { set diff $measured; set ringPart $part }
+        if {[dict get $measured closed]} { set diff $measured; set ringPart $part; break }
     }
     dict set result diff $diff
 
@@ -522,6 +625,7 @@ proc ::guard::measure {data} {
         if {[overlap $box $array] eq [lrange $box 0 3]} continue
         lappend metal $box
     }
+    set metal [Joined $metal $ringPart]
     set measured [ring $metal $window $array]
     dict set result metal $measured
 
@@ -540,6 +644,23 @@ proc ::guard::measure {data} {
 
     dict set result probe [Probe [dict get $measured sides] $metal]
     return $result
+}
+
+# Metal that neither lies on the ring diffusion nor is joined to metal that
+# does is left out. Otherwise a strap inside the ring, below a cut in its
+# metal, would be measured as the side.
+proc ::guard::Joined {metal diffusion} {
+    set tagged [lmap box $diffusion { list {*}[lrange $box 0 4] ring }]
+    set joined {}
+    foreach part [components [concat $metal $tagged]] {
+        set boxes {}
+        set touches 0
+        foreach box $part {
+            if {[llength $box] > 5} { set touches 1 } else { lappend boxes $box }
+        }
+        if {$touches} { lappend joined {*}$boxes }
+    }
+    return $joined
 }
 
 proc ::guard::ContactOnSide {contact side diffRuns metalRuns} {
@@ -630,10 +751,11 @@ proc ::guard::RingLines {label measured minimum} {
         }
         lappend lines "$label ring narrowest side: $side $width, minimum [um $minimum] um"
     }
+    set gaps [lmap box [dict get $measured gaps] {um_box $box}]
     if {[dict get $measured closed]} {
         lappend lines "$label ring: closed around the array"
-    } elseif {[dict get $measured gap] ne ""} {
-        lappend lines "$label ring gap: [um_box [dict get $measured gap]]"
+    } elseif {[llength $gaps]} {
+        lappend lines "$label ring gap: [join $gaps {, }]"
     } else {
         lappend lines "$label ring gap: location not found"
     }
@@ -649,11 +771,11 @@ proc ::guard::RingFailures {label measured minimum} {
     set failures {}
     set closed [dict get $measured closed]
     if {!$closed} {
-        set gap [dict get $measured gap]
-        if {$gap eq ""} {
-            lappend failures "$label ring is open"
+        set gaps [lmap box [dict get $measured gaps] {um_box $box}]
+        if {[llength $gaps]} {
+            lappend failures "$label ring is open at [join $gaps {, }]"
         } else {
-            lappend failures "$label ring is open at [um_box $gap]"
+            lappend failures "$label ring is open"
         }
     }
     foreach side [dict keys $sides] {
@@ -733,9 +855,31 @@ proc ::guard::report {data result netName} {
             lappend failures "ring net probe at [um $x] [um $y] um is not on the ring metal1"
         } elseif {$netName ni $labels} {
             lappend failures "ring metal1 net does not carry the label $netName"
+        } else {
+            set foreign [Foreign $labels $netName]
+            if {[llength $foreign]} {
+                lappend failures "ring metal1 net carries labels other than $netName: [join $foreign {, }]"
+            }
         }
     }
     return [list $lines [join $failures {; }]]
+}
+
+# Flattening names a label by the instances it came through
+# (pair_0/dummy_0_1.D0), so the patterns are matched against the part after
+# the last slash, and the supply label of a placed cell counts as the supply.
+proc ::guard::Foreign {labels netName} {
+    variable ring_labels
+    set foreign {}
+    foreach label $labels {
+        set name [lindex [split $label /] end]
+        set allowed [expr {[lindex [split $name .] end] eq $netName}]
+        foreach pattern $ring_labels {
+            if {[string match $pattern $name]} { set allowed 1 }
+        }
+        if {!$allowed} { lappend foreign $label }
+    }
+    return $foreign
 }
 
 proc ::guard::analyse {text {netName vss}} {

@@ -83,6 +83,22 @@ test guard-2.3 {a gap in the top metal1 side fails with its location} -body {
     lindex [analyse metal_gap] 1
 } -result {guard ring: FAIL: metal1 ring is open at x 1.000..1.200 y 2.070..2.235 um; no contact under the ring metal on the top side}
 
+test guard-2.4 {a cut in the top metal1 is found on the ring, not between the metal inside it} -body {
+    lassign [analyse metal_cut] lines verdict
+    list [line_of $lines "metal1 ring widths"] [line_of $lines "metal1 ring narrowest"] \
+        [line_of $lines "metal1 ring gap"] $verdict
+} -result {{metal1 ring widths (um): left 0.165, right 0.165, bottom 0.165, top open} {metal1 ring narrowest side: top open, minimum 0.160 um} {metal1 ring gap: x 1.000..1.200 y 2.070..2.235 um} {guard ring: FAIL: metal1 ring is open at x 1.000..1.200 y 2.070..2.235 um}}
+
+test guard-2.5 {metal tied to the ring from inside does not stand in for the cut side} -body {
+    lassign [analyse metal_cut_tied] lines verdict
+    list [line_of $lines "metal1 ring widths"] $verdict
+} -result {{metal1 ring widths (um): left 0.165, right 0.165, bottom 0.165, top open} {guard ring: FAIL: metal1 ring is open at x 1.000..1.200 y 2.070..2.235 um}}
+
+test guard-2.6 {a metal1 loop inside the ring and not joined to it does not close a cut} -body {
+    lassign [analyse metal_cut_loop] lines verdict
+    list [line_of $lines "metal1 ring widths"] $verdict
+} -result {{metal1 ring widths (um): left 0.165, right 0.165, bottom 0.165, top open} {guard ring: FAIL: metal1 ring is open at x 1.000..1.200 y 2.070..2.235 um}}
+
 # narrowest side
 
 test guard-3.1 {narrow left diffusion and narrow bottom metal are reported} -body {
@@ -133,6 +149,38 @@ test guard-4.7 {a cell without gates fails} -body {
     lindex [analyse no_devices] 1
 } -result {guard ring: FAIL: no devices found (no nmos gate in the cell)}
 
+test guard-4.8 {a ring net with the dummies' own labels and vss passes} -body {
+    lindex [analyse net_clean] 1
+} -result {guard ring: PASS}
+
+test guard-4.9 {a bulk label on the ring net passes} -body {
+    lindex [analyse net_bulk] 1
+} -result {guard ring: PASS}
+
+test guard-4.10 {a foreign label listed before vss fails and is named} -body {
+    lindex [analyse net_first] 1
+} -result {guard ring: FAIL: ring metal1 net carries labels other than vss: tail}
+
+test guard-4.11 {a foreign label listed after vss fails and is named} -body {
+    lindex [analyse net_last] 1
+} -result {guard ring: FAIL: ring metal1 net carries labels other than vss: tail}
+
+test guard-4.12 {a ring shorted to a device strip names the strip and the port} -body {
+    lindex [analyse net_short] 1
+} -result {guard ring: FAIL: ring metal1 net carries labels other than vss: M1a_0.D0, tail}
+
+test guard-4.13 {with another net name vss becomes foreign} -body {
+    lindex [analyse net_last tail] 1
+} -result {guard ring: FAIL: ring metal1 net carries labels other than tail: vss}
+
+test guard-4.14 {labels of a placed cell are matched by their own names} -body {
+    lindex [analyse net_placed] 1
+} -result {guard ring: PASS}
+
+test guard-4.15 {a foreign label of a placed cell is named with its path} -body {
+    lindex [analyse net_placed_short] 1
+} -result {guard ring: FAIL: ring metal1 net carries labels other than vss: pair_0/M1a_0.D0}
+
 # garbled dumps
 
 test guard-5.1 {a dump line that does not parse is an error} -body {
@@ -142,6 +190,18 @@ test guard-5.1 {a dump line that does not parse is an error} -body {
 test guard-5.2 {a dump without its end line is an error} -body {
     ::guard::analyse [read_case truncated.dump]
 } -returnCodes error -result {dump is incomplete (no end line)}
+
+test guard-5.3 {a net line with a coordinate that is not a number is an error} -body {
+    ::guard::analyse [read_case net_garbled.dump]
+} -returnCodes error -result {unparsed dump line 19: one is not a number}
+
+test guard-5.4 {a net line without its coordinates is an error} -body {
+    ::guard::analyse [read_case net_short_line.dump]
+} -returnCodes error -result {unparsed dump line 19: net psubdiffcont -0.155}
+
+test guard-5.5 {a second net line is an error} -body {
+    ::guard::analyse [read_case net_twice.dump]
+} -returnCodes error -result {unparsed dump line 20: second net line}
 
 # the command, through magic
 
@@ -211,13 +271,61 @@ test guard-6.11 {missing arguments fail} -body {
     list $status [last_line $output]
 } -result {1 {guard ring: FAIL: bad arguments}}
 
+test guard-6.12 {a drawn ring shorted to a labelled signal fails through magic} -body {
+    lassign [run_check [file join $cases ring_short.mag] ring_short] status output
+    list $status [line_of $output "ring net labels"] [last_line $output]
+} -result {1 {ring net labels: M1a_0.D0 tail vss (probed on psubdiffcont at -0.160 0.350 um)} {guard ring: FAIL: ring metal1 net carries labels other than vss: M1a_0.D0, tail}}
+
+test guard-6.13 {a drawn cut in the top metal1 is reported at the cut through magic} -body {
+    lassign [run_check [file join $cases ring_cut.mag] ring_cut] status output
+    list $status [line_of $output "metal1 ring widths"] [last_line $output]
+} -result {1 {metal1 ring widths (um): left 0.200, right 0.200, bottom 0.200, top open} {guard ring: FAIL: metal1 ring is open at x 0.900..1.100 y 2.060..2.260 um}}
+
 # the project's own generator
 
-test guard-7.1 {widths found in the generated tia_pair equal the widths drawn} -setup {
-    set folder [scratch pair]
-    set here [pwd]
+# magic exits with 0 after a script error, so a failed edit shows up as a
+# missing layout in the check that follows
+proc run_magic {folder script} {
+    global env
+    set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     set homeless [expr {![info exists env(HOME)]}]
-} -body {
+    if {$homeless} { set env(HOME) $folder }
+    set here [pwd]
+    cd $folder
+    set code [catch {exec timeout 300 magic -dnull -noconsole -rcfile $rcfile $script < /dev/null 2>@1} output]
+    cd $here
+    if {$homeless} { unset env(HOME) }
+    if {$code} { error $output }
+    return $output
+}
+
+# tia_pair is drawn once by its generator and shared by the tests below
+proc generated_pair {} {
+    global root pair_folder
+    if {![info exists pair_folder]} {
+        set folder [scratch pair]
+        run_magic $folder [file join $root layout tia_pair.tcl]
+        set pair_folder $folder
+    }
+    return [file join $pair_folder tia_pair.gds]
+}
+
+# a copy of the generated layout with one edit, in the edit cell tia_pair
+proc edited_pair {folder name edit} {
+    set script [file join $folder $name.tcl]
+    set fid [open $script w]
+    puts $fid "drc off"
+    puts $fid [list gds read [generated_pair]]
+    puts $fid "load tia_pair\nunits microns"
+    puts $fid $edit
+    puts $fid [list gds write [file join $folder $name]]
+    puts $fid "quit -noprompt"
+    close $fid
+    run_magic $folder $script
+    return [file join $folder $name.gds]
+}
+
+test guard-7.1 {widths found in the generated tia_pair equal the widths drawn} -body {
     set generator [file join $root layout tia_pair.tcl]
     set fid [open $generator]
     set source [read $fid]
@@ -226,12 +334,7 @@ test guard-7.1 {widths found in the generated tia_pair equal the widths drawn} -
             || ![regexp {set ring_metal_width\s+([0-9.]+)} $source -> metalWidth]} {
         error "ring_diff_width or ring_metal_width not set in $generator"
     }
-    set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    if {$homeless} { set env(HOME) $folder }
-    cd $folder
-    exec timeout 300 magic -dnull -noconsole -rcfile $rcfile $generator < /dev/null 2>@1
-    cd $here
-    lassign [run_check [file join $folder tia_pair.gds] tia_pair] status output
+    lassign [run_check [generated_pair] tia_pair] status output
 
     set mismatches {}
     foreach {label drawn} [list p-diffusion $diffWidth metal1 $metalWidth] {
@@ -247,10 +350,71 @@ test guard-7.1 {widths found in the generated tia_pair equal the widths drawn} -
     }
     if {$status != 0} { lappend mismatches [last_line $output] }
     return $mismatches
-} -cleanup {
-    cd $here
-    if {$homeless} { unset -nocomplain env(HOME) }
-    file delete -force $folder
 } -result {}
+
+# the bar is 0.8 um by 0.2 um, centred in the space between the dummy and M1a
+test guard-7.2 {a metal1 bar from a dummy to M1a in the generated tia_pair fails and names the short} -setup {
+    set folder [scratch bar]
+} -body {
+    set layout [edited_pair $folder tia_pair_bar {
+        select cell dummy_0_1
+        set dummy [box values]
+        select clear
+        select cell M1a_0
+        set device [box values]
+        select clear
+        set x [expr {([lindex $dummy 2] + [lindex $device 0]) / 2.0}]
+        set y [expr {([lindex $device 1] + [lindex $device 3]) / 2.0}]
+        box values [expr {$x - 0.4}]um [expr {$y - 0.1}]um [expr {$x + 0.4}]um [expr {$y + 0.1}]um
+        paint metal1
+    }]
+    lassign [run_check $layout tia_pair] status output
+    set verdict [last_line $output]
+    if {![regexp {carries labels other than vss: ([^;]*)$} $verdict -> named]} { return $verdict }
+    set named [split [string map {", " " "} $named]]
+    list $status [expr {"M1a_0.D0" in $named}] [expr {"tail" in $named}] \
+        [lsearch -all -inline -glob $named dummy_*] [expr {"vss" in $named}]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 1 {} 0}
+
+# The cut is 0.2 um wide over the middle of the widest metal1 between the
+# array and the top side, so the metal inside the ring lies right below it.
+# It spans the top side as the check measured it on the clean layout.
+test guard-7.3 {a cut in the top metal1 of the generated ring is reported at the cut} -setup {
+    set folder [scratch cut]
+} -body {
+    set clean [file join $folder clean.dump]
+    lassign [run_check -dump $clean [generated_pair] tia_pair] status output
+    if {$status != 0} { return [last_line $output] }
+    set data [::guard::parse [read_case $clean]]
+    set result [::guard::measure $data]
+    set arrayTop [lindex [dict get $result array] 3]
+    set runs [dict get $result metal sides top runs]
+    lassign [lindex $runs [expr {[llength $runs] / 2}]] - bottom - top
+    set widest ""
+    foreach box [dict get $data metal1] {
+        lassign $box x1 y1 x2 y2
+        if {$y1 < $arrayTop || $y2 > $bottom} continue
+        if {$widest eq "" || $x2 - $x1 > [lindex $widest 2] - [lindex $widest 0]} { set widest $box }
+    }
+    if {$widest eq ""} { return "no metal1 between the array and the top side" }
+    set left [expr {([lindex $widest 0] + [lindex $widest 2]) / 2 / 5 * 5}]
+    set right [expr {$left + 200}]
+    set cut "x [::guard::um $left]..[::guard::um $right] y [::guard::um $bottom]..[::guard::um $top] um"
+
+    set layout [edited_pair $folder tia_pair_cut [format {
+        box values %sum %sum %sum %sum
+        erase metal1
+    } [::guard::um $left] [::guard::um $bottom] [::guard::um $right] [::guard::um $top]]]
+    lassign [run_check $layout tia_pair] status output
+    list $status [string map [list $cut CUT] [line_of $output "metal1 ring widths"]] \
+        [string map [list $cut CUT] [line_of $output "metal1 ring gap"]] \
+        [string map [list $cut CUT] [last_line $output]]
+} -cleanup {
+    file delete -force $folder
+} -result {1 {metal1 ring widths (um): left 0.300, right 0.300, bottom 0.300, top open} {metal1 ring gap: CUT} {guard ring: FAIL: metal1 ring is open at CUT}}
+
+if {[info exists pair_folder]} { file delete -force $pair_folder }
 
 cleanupTests
