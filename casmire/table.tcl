@@ -7,19 +7,20 @@ namespace eval ::casmire::table {
     variable tables
     variable count 0
     variable edge 1e-9
+    # below this L (um) a lookup takes grid values of L only, because
+    # interpolation between the short lengths misses ngspice by up to 12 %
+    variable grid_only_below 0.5
+    # text that binary format could read other than as a finite decimal:
+    # letters, leading zeros (octal), positive exponents of three digits and
+    # long digit runs. The tables hold exponents down to e-160, so negative
+    # ones are let through.
+    variable suspect {[^-+.0-9eE \n]|(?:^|[ \n])[-+]?0[0-9]|[eE]\+?[0-9]{3}|[0-9]{20}}
+    variable decimal {^[-+]?(?:(?:0|[1-9][0-9]*)(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 }
 
 # reading
 
 proc ::casmire::table::load {path args} {
-    variable kit
-    variable devices
-    variable corners
-    variable order
-    variable columns
-    variable tables
-    variable count
-
     set want [dict create -device "" -corner ""]
     foreach {option value} $args {
         if {![dict exists $want $option]} { error "unknown option $option" }
@@ -27,12 +28,28 @@ proc ::casmire::table::load {path args} {
     }
     if {![file exists $path]} { error "$path: no such table" }
     set fid [open $path]
-    set text [read $fid]
-    close $fid
+    try {
+        return [read_table $path $fid $want]
+    } finally {
+        close $fid
+    }
+}
 
-    set marker [string first "\ndata\n" $text]
-    if {$marker < 0} { error "$path: no data line" }
-    set head [split [string range $text 0 $marker] \n]
+proc ::casmire::table::read_table {path fid want} {
+    variable kit
+    variable devices
+    variable corners
+    variable order
+    variable columns
+    variable tables
+    variable count
+    variable suspect
+
+    # a table is plain ASCII, and this encoding converts fastest
+    fconfigure $fid -encoding iso8859-1
+    set head {}
+    while {[gets $fid line] >= 0 && $line ne "data"} { lappend head $line }
+    if {$line ne "data"} { error "$path: no data line" }
 
     # header
     if {[lindex $head 0] ne "casmire device table 1"} {
@@ -120,50 +137,53 @@ proc ::casmire::table::load {path args} {
         error "$at_models: built from other models than the kit's (checksum [dict get $header models])"
     }
 
-    # data, split a megabyte at a time to keep the peak memory low; a chunk
-    # that fails is searched line by line for the fault
+    # data, read a megabyte and the rest of its last line at a time to keep
+    # the peak memory low; a chunk with a suspect field is searched line by
+    # line before it is converted
     set rows 1
     foreach name $order { set rows [expr {$rows * [llength [dict get $grid $name]]}] }
     set fields [llength $columns]
+    set gate_field [lsearch -exact $columns sweep]
+    if {$gate_field < 0} { error "the column list has no sweep column" }
     set sign [expr {$device eq "sg13_lv_pmos" ? -1.0 : 1.0}]
     set gates [lmap gate [dict get $grid vgs] { expr {$sign * $gate} }]
-    set text [string trimright $text \n]
-    set start [expr {$marker + 6}]
-    set end [string length $text]
-    set line [expr {[llength $head] + 1}]
+    set period [llength $gates]
+    set line [expr {[llength $head] + 2}]
     set position 0
     set data ""
-    while {$start < $end} {
-        set stop [string first \n $text [expr {min($start + 1000000, $end - 1)}]]
-        if {$stop < 0} { set stop $end }
-        set chunk [string range $text $start [expr {$stop - 1}]]
-        set items [split $chunk " \n"]
-
-        # binary format takes nan, inf and hex, which a table never holds
-        set special 0
-        foreach letter {n N i I x X} {
-            if {[string first $letter $chunk] >= 0} { set special 1; break }
+    while {1} {
+        set chunk [read $fid 1000000]
+        if {![eof $fid]} { append chunk [gets $fid] }
+        if {[eof $fid]} {
+            set chunk [string trimright $chunk \n]
+            if {$chunk eq ""} break
         }
-        if {$special || [llength $items] % $fields != 0 || [catch {binary format d* $items} values]} {
-            locate_fault $path $chunk $line $fields 1
+        set items [split $chunk " \n"]
+        if {[regexp $suspect $chunk] || [llength $items] % $fields != 0
+                || [catch {binary format d* $items} values]} {
+            locate_fault $path $chunk $line $fields
+            if {[catch {binary format d* $items} values]} {
+                error "$path line $line: the data cannot be read from here on"
+            }
         }
 
         # the gate value of every row, so that a row short by one field and
-        # a later one long by one cannot shift the data unseen
-        binary scan $values d* numbers
+        # a later one long by one cannot shift the data unseen; the items
+        # already hold the doubles that binary format parsed
+        set size [llength $items]
         set chunk_line $line
-        foreach gate [lmap {sweep a b c d e f g h i j k} $numbers { set sweep }] {
+        for {set index $gate_field} {$index < $size} {incr index $fields} {
+            set gate [lindex $items $index]
             if {abs($gate - [lindex $gates $position]) > 1e-6} {
-                locate_fault $path $chunk $chunk_line $fields 0
+                locate_fault $path $chunk $chunk_line $fields
                 error "$path line $line: gate at $gate V, [lindex $gates $position] V expected"
             }
-            set position [expr {($position + 1) % [llength $gates]}]
+            if {[incr position] == $period} { set position 0 }
             incr line
         }
         append data $values
-        set start [expr {$stop + 1}]
+        if {[eof $fid]} break
     }
-    unset text
     set found [expr {[string length $data] / (8 * $fields)}]
     if {$found != $rows} { error "$path: $found rows, $rows expected" }
 
@@ -181,7 +201,8 @@ proc ::casmire::table::load {path args} {
     return $handle
 }
 
-proc ::casmire::table::locate_fault {path chunk first fields complete} {
+proc ::casmire::table::locate_fault {path chunk first fields} {
+    variable decimal
     set number $first
     foreach line [split $chunk \n] {
         set items [split $line " "]
@@ -189,13 +210,15 @@ proc ::casmire::table::locate_fault {path chunk first fields complete} {
             error "$path line $number: [llength $items] fields, $fields expected"
         }
         foreach item $items {
-            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $item]} {
-                error "$path line $number: $item is not a number"
+            if {![regexp $decimal $item]} {
+                error "$path line $number: $item is not a decimal number"
+            }
+            if {abs($item) > 1.7976931348623157e308} {
+                error "$path line $number: $item is too large for a double"
             }
         }
         incr number
     }
-    if {$complete} { error "$path line $first: the data cannot be read from here on" }
 }
 
 proc ::casmire::table::unload {handle} {
@@ -232,6 +255,23 @@ proc ::casmire::table::bracket {table name value} {
     return [list $index [expr {min(1.0, max(0.0, $fraction))}]]
 }
 
+# A length within the edge tolerance of a grid value is taken at that value.
+# Below grid_only_below any other length is refused.
+proc ::casmire::table::length_fraction {table l index fraction} {
+    variable edge
+    variable grid_only_below
+    set lengths [dict get $table grid l]
+    set lower [lindex $lengths $index]
+    set upper [lindex $lengths $index+1]
+    if {abs($l - $lower) <= $edge} { return 0.0 }
+    if {abs($l - $upper) <= $edge} { return 1.0 }
+    if {$l < $grid_only_below} {
+        error "[dict get $table device] [dict get $table corner]: L = $l um lies between the grid values\
+            $lower and $upper um, and below $grid_only_below um only grid values of L are looked up"
+    }
+    return $fraction
+}
+
 # The table holds one device of W = width_um. Quantities that vary
 # exponentially with the gate voltage are interpolated as logarithms where
 # all 32 neighbours are positive, because linear steps of 20 mV miss weak
@@ -250,6 +290,7 @@ proc ::casmire::table::lookup {handle w l vgs vds vsb temp} {
     set corners [list 0 1.0]
     foreach name $order {
         lassign [bracket $table $name [dict get $coordinates $name]] index fraction
+        if {$name eq "l"} { set fraction [length_fraction $table $l $index $fraction] }
         set stride [dict get $table strides $name]
         set offset [expr {$index * $stride}]
         set next {}

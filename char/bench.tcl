@@ -38,12 +38,13 @@ puts [format "table load: %.1f to %.1f s each (goal 5 s)" \
     [tcl::mathfunc::min {*}$loads] [tcl::mathfunc::max {*}$loads]]
 puts [format "memory with six tables: %.2f GB resident, %.2f GB peak (goal 3 GB)" $resident $peak]
 
-# lookups at a point off the grid in every dimension but temperature
+# lookups at a point off the grid in every dimension but temperature, with L
+# between grid values where the reader still interpolates it
 set handle [lindex $handles 0]
 set count 2000
 set start [clock microseconds]
 for {set index 0} {$index < $count} {incr index} {
-    ::casmire::table::lookup $handle 10 0.3 0.47 0.61 0.05 27
+    ::casmire::table::lookup $handle 10 0.6 0.47 0.61 0.05 27
 }
 set seconds [expr {([clock microseconds] - $start) / 1e6}]
 puts [format "lookups: %.0f a second (L, VGS, VDS and VSB off the grid)" [expr {$count / $seconds}]]

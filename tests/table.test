@@ -326,19 +326,73 @@ test table-edge-vsb-inside {a VSB of 0.75 V is inside the grid} -body {
     expr {[dict get $point id] > 0}
 } -result 1
 
-# hand calculations on the small table
+# lengths held to the grid below 0.5 um
+
+foreach {name l lower upper} {
+    between-short 0.3 0.26 0.36
+    just-below-bound 0.4999 0.36 0.5
+    just-past-edge-above 0.260000002 0.26 0.36
+    just-past-edge-below 0.259999998 0.18 0.26
+} {
+    test table-length-$name "L = $l um is refused with the grid lengths around it" -body "
+        ::casmire::table::lookup \[real sg13_lv_nmos\] 5 $l 0.5 0.6 0.3 27
+    " -returnCodes error -match contains -result [list "sg13_lv_nmos tt: L = $l um" \
+        "between the grid values $lower and $upper um" "below 0.5 um"]
+}
+
+test table-length-pmos {a PMOS L between grid lengths is refused with its device} -body {
+    ::casmire::table::lookup [real sg13_lv_pmos] 5 0.155 0.63 0.49 0.32 27
+} -returnCodes error -match contains -result {{sg13_lv_pmos tt: L = 0.155 um} {between the grid values 0.13 and 0.18 um}}
+
+test table-length-solve {solve refuses an L between grid lengths below 0.5 um} -body {
+    ::casmire::table::solve [real sg13_lv_nmos] gmid 15 0.3 0.6 0.2 27
+} -returnCodes error -match contains -result {{sg13_lv_nmos tt: L = 0.3 um} {between the grid values 0.26 and 0.36 um}}
+
+test table-length-within-edge {L within the edge tolerance of 0.26 um returns the stored row} -body {
+    set coordinates {temp 27 l 0.26 vsb 0.3 vds 0.6 vgs 0.5}
+    set line [table_row [file join $built sg13_lv_nmos_tt.tbl] $coordinates]
+    list [row_misses [::casmire::table::lookup [real sg13_lv_nmos] 5 0.2600000005 0.5 0.6 0.3 27] $line 1.0] \
+        [row_misses [::casmire::table::lookup [real sg13_lv_nmos] 5 0.2599999995 0.5 0.6 0.3 27] $line 1.0]
+} -result {{} {}}
+
+test table-length-bound-grid {L = 0.5 um, the bound itself, returns the stored row} -body {
+    set coordinates {temp 27 l 0.5 vsb 0.3 vds 0.6 vgs 0.5}
+    set line [table_row [file join $built sg13_lv_nmos_tt.tbl] $coordinates]
+    row_misses [::casmire::table::lookup [real sg13_lv_nmos] 5 0.5 0.5 0.6 0.3 27] $line 1.0
+} -result {}
+
+test table-length-above-bound {L just above 0.5 um lies between the rows of 0.5 and 0.72 um} -body {
+    set handle [real sg13_lv_nmos]
+    set low [dict get [::casmire::table::lookup $handle 5 0.5 0.5 0.6 0.3 27] id]
+    set high [dict get [::casmire::table::lookup $handle 5 0.72 0.5 0.6 0.3 27] id]
+    set middle [dict get [::casmire::table::lookup $handle 5 0.5001 0.5 0.6 0.3 27] id]
+    expr {$middle != $low && ($middle - $low) * ($middle - $high) < 0}
+} -result 1
+
+# hand calculations on the small table; its L grid of 0.2 and 0.4 um lies
+# below the bound of grid lengths, which is lowered where L is interpolated
+
+set held $::casmire::table::grid_only_below
 
 test table-small-two-axes {cgg and id between grid points in VGS and VDS} -body {
     set point [::casmire::table::lookup [load_small] 5 0.2 0.45 0.5 0 27]
     format "%.6e %.6e" [dict get $point cgg] [dict get $point id]
 } -result {2.845000e-15 1.644465e-05}
 
-test table-small-five-axes {cgg, id and vth between grid points in every dimension} -body {
+test table-small-five-axes {cgg, id and vth between grid points in every dimension} -setup {
+    set ::casmire::table::grid_only_below 0.2
+} -cleanup {
+    set ::casmire::table::grid_only_below $held
+} -body {
     set point [::casmire::table::lookup [load_small] 5 0.25 0.45 0.5 0.3 52]
     format "%.6e %.6e %.6f" [dict get $point cgg] [dict get $point id] [dict get $point vth]
 } -result {3.235000e-15 9.974182e-06 0.307500}
 
-test table-small-width {W = 2.5 um halves cgg and id but not vth} -body {
+test table-small-width {W = 2.5 um halves cgg and id but not vth} -setup {
+    set ::casmire::table::grid_only_below 0.2
+} -cleanup {
+    set ::casmire::table::grid_only_below $held
+} -body {
     set point [::casmire::table::lookup [load_small] 2.5 0.25 0.45 0.5 0.3 52]
     format "%.6e %.6e %.6f" [dict get $point cgg] [dict get $point id] [dict get $point vth]
 } -result {1.617500e-15 4.987091e-06 0.307500}
@@ -356,6 +410,26 @@ test table-small-grid-point {a lookup at a grid point of the small table returns
     set handle [::casmire::table::load [write_case small $text]]
     row_misses [::casmire::table::lookup $handle 5 0.2 0.6 0.6 0.4 127] [line_of $text 82] 1.0
 } -result {}
+
+test table-small-length-bound-below {L just below a lowered bound of 0.3 um is refused} -setup {
+    set ::casmire::table::grid_only_below 0.3
+} -cleanup {
+    set ::casmire::table::grid_only_below $held
+} -body {
+    ::casmire::table::lookup [load_small] 5 0.2999 0.45 0.5 0 27
+} -returnCodes error -match contains -result {{sg13_lv_nmos tt: L = 0.2999 um} {between the grid values 0.2 and 0.4 um} {below 0.3 um}}
+
+test table-small-length-bound-above {L just above a lowered bound of 0.3 um is interpolated} -setup {
+    set ::casmire::table::grid_only_below 0.3
+} -cleanup {
+    set ::casmire::table::grid_only_below $held
+} -body {
+    format %.6e [dict get [::casmire::table::lookup [load_small] 5 0.3001 0.4 0.6 0 27] cgg]
+} -result 2.910100e-15
+
+test table-small-length-held {L between the two grid lengths of the small table is refused} -body {
+    ::casmire::table::lookup [load_small] 5 0.25 0.45 0.5 0 27
+} -returnCodes error -match contains -result {{sg13_lv_nmos tt: L = 0.25 um} {between the grid values 0.2 and 0.4 um} {below 0.5 um}}
 
 # bracketing and the peak of gm/ID, with the larger neighbour on either side
 
@@ -450,6 +524,62 @@ test table-models-no-root {without PDK_ROOT the checksum is refused} -body {
     list $code $result
 } -match contains -result {1 {PDK_ROOT is not set}}
 
+# column layout taken from the columns variable
+
+set layout $::casmire::table::columns
+
+# the small table rewritten for another column list; every data row is passed
+# through a script that takes and returns the list of its fields
+proc relaid_text {columns script} {
+    set lines {}
+    set data 0
+    foreach line [split [string trimright [small_text] \n] \n] {
+        if {$data} {
+            set line [join [apply [list fields $script] [split $line " "]] " "]
+        } elseif {[lindex $line 0] eq "columns"} {
+            set line "columns $columns"
+        } elseif {$line eq "data"} {
+            set data 1
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]\n
+}
+
+test table-columns-extra {a thirteenth column is read when the column list names it} -setup {
+    set ::casmire::table::columns [concat $layout spare]
+} -cleanup {
+    set ::casmire::table::columns $layout
+} -body {
+    set path [write_case extra_column [relaid_text [concat $layout spare] {linsert $fields end 7}]]
+    set point [::casmire::table::lookup [::casmire::table::load $path] 5 0.2 0.45 0.5 0 27]
+    format "%.6e %.6e %g" [dict get $point cgg] [dict get $point id] [dict get $point spare]
+} -result {2.845000e-15 1.644465e-05 7}
+
+test table-columns-sweep-second {the gate column is found where the column list puts it} -setup {
+    set ::casmire::table::columns [linsert [lrange $layout 1 end] 1 sweep]
+} -cleanup {
+    set ::casmire::table::columns $layout
+} -body {
+    set path [write_case sweep_second [relaid_text [linsert [lrange $layout 1 end] 1 sweep] {
+        linsert [lrange $fields 1 end] 1 [lindex $fields 0]
+    }]]
+    set point [::casmire::table::lookup [::casmire::table::load $path] 5 0.2 0.45 0.5 0 27]
+    format "%.6e %.6e" [dict get $point cgg] [dict get $point id]
+} -result {2.845000e-15 1.644465e-05}
+
+test table-columns-sweep-second-gate {with the gate column second, a wrong gate value is refused at its row} -setup {
+    set ::casmire::table::columns [linsert [lrange $layout 1 end] 1 sweep]
+} -cleanup {
+    set ::casmire::table::columns $layout
+} -body {
+    set text [relaid_text [linsert [lrange $layout 1 end] 1 sweep] {
+        linsert [lrange $fields 1 end] 1 [lindex $fields 0]
+    }]
+    set path [write_case sweep_second_gate [replace_field $text 30 1 0.7]]
+    load_error $path
+} -match contains -result {{line 30: gate at 0.7 V}}
+
 # refused tables
 
 set missing [file join $scratch nothere.tbl]
@@ -535,6 +665,105 @@ set path [write_case field_70 [replace_field [small_text] 70 4 inf]]
 test table-read-inf-field {a field of inf is refused at its line} -body {
     load_error $path
 } -match contains -result [list $path "line 70" inf]
+
+# fields that Tcl reads as numbers but that are not decimal numbers
+
+foreach {name line index field} {
+    octal 52 1 010
+    signed-octal 53 2 -010
+    zero-padded 54 5 00.5
+    binary 55 3 0b1
+    octal-prefix 56 4 0o7
+    hex 57 6 0x1F
+} {
+    set path [write_case field_$name [replace_field [small_text] $line $index $field]]
+    test table-read-$name-field "a field of $field is refused at its line" -body {
+        load_error $path
+    } -match contains -result [list $path "line $line:" "$field is not a decimal number"]
+}
+
+foreach {name line index field} [list \
+    overflow 62 1 1e400 \
+    negative-overflow 63 2 -1e400 \
+    padded-exponent 64 3 1e0400 \
+    just-past-limit 65 5 1.8e308 \
+    long-mantissa 66 9 [string repeat 9 310] \
+] {
+    set path [write_case field_$name [replace_field [small_text] $line $index $field]]
+    test table-read-$name-field "a field of [string range $field 0 11] is refused as too large" -body {
+        load_error $path
+    } -match contains -result [list $path "line $line:" "$field is too large for a double"]
+}
+
+# decimal fields that take the slow path and are read as they stand, in vth
+# at the grid point of line 82
+foreach {name field expected} {
+    largest 1.7e308 1.7e+308
+    three-digit-exponent 1.5e-300 1.5e-300
+    positive-exponent 1.5e+300 1.5e+300
+    long-fraction 0.12345678901234567890 0.12345678901234568
+    underflow 1e-400 0.0
+} {
+    test table-read-$name-field "a field of $field is read as $expected" -body {
+        set handle [::casmire::table::load [write_case field_$name [replace_field [small_text] 82 9 $field]]]
+        dict get [::casmire::table::lookup $handle 5 0.2 0.6 0.6 0.4 127] vth
+    } -result $expected
+}
+
+# a table of about 2.4 MB, read in three chunks, with 500 VDS points
+
+set small_grid $::small::grid
+set drains {}
+for {set step 0} {$step < 500} {incr step} { lappend drains [format %.3f [expr {0.2 + 0.002 * $step}]] }
+set ::small::grid [dict replace $small_grid vds $drains]
+set big [small_text]
+set ::small::grid $small_grid
+
+test table-read-chunks {a table of three chunks loads, and its first and last rows are looked up} -body {
+    set handle [::casmire::table::load [write_case big $big]]
+    list [string length $big] \
+        [row_misses [::casmire::table::lookup $handle 5 0.2 0.2 0.2 0 27] [line_of $big 16] 1.0] \
+        [row_misses [::casmire::table::lookup $handle 5 0.4 0.8 1.198 0.4 127] [lindex [split [string trimright $big \n] \n] end] 1.0]
+} -match glob -result {2?????? {} {}}
+
+# the big table with zeros added to the first gate values, so that a line
+# ends at the given character of the data, next to the first chunk's end
+proc padded_big {end} {
+    global big
+    set start [expr {[string first "\ndata\n" $big] + 6}]
+    set pad [expr {$end - [string last \n $big [expr {$start + $end}]] + $start}]
+    set text $big
+    for {set number 16} {$pad > 0} {incr number} {
+        set zeros [expr {min($pad, 8)}]
+        set text [replace_field $text $number 0 "[lindex [split [line_of $text $number] " "] 0][string repeat 0 $zeros]"]
+        incr pad -$zeros
+    }
+    if {[string index $text [expr {$start + $end}]] ne "\n"} { error "no line end at $end" }
+    return $text
+}
+
+foreach end {999998 999999 1000000} {
+    test table-read-chunk-end-$end "a line end at character $end of the data is read across the chunk end" -body {
+        set text [padded_big $end]
+        set handle [::casmire::table::load [write_case padded $text]]
+        row_misses [::casmire::table::lookup $handle 5 0.4 0.8 1.198 0.4 127] [lindex [split [string trimright $text \n] \n] end] 1.0
+    } -result {}
+}
+
+set path [write_case big_octal [replace_field $big 15000 3 010]]
+test table-read-chunks-field {a field of 010 in the third chunk is refused at its line} -body {
+    load_error $path
+} -match contains -result [list $path "line 15000:" "010 is not a decimal number"]
+
+set path [write_case big_short [replace_line $big 15000 [lrange [line_of $big 15000] 0 end-1]]]
+test table-read-chunks-short-row {a row of 11 fields in the third chunk is refused at its line} -body {
+    load_error $path
+} -match contains -result [list $path "line 15000:" "11 fields"]
+
+set path [write_case big_blank [replace_line $big 9000 ""]]
+test table-read-chunks-blank-line {a blank line in the second chunk is refused at its line} -body {
+    load_error $path
+} -match contains -result [list $path "line 9000:" "0 fields"]
 
 set path [write_case truncated [remove_line [string trimright [small_text] \n] 111]]
 test table-read-truncated {a table without its last row is refused} -body {

@@ -65,6 +65,15 @@ test write-whole {a whole sweep is written with its header} -body {
     list $result $head
 } -result {{0 1 {sg13_lv_nmos tt: 615060 points written to *out.tbl}} {{casmire device table 1} {kit ihp-sg13g2} {device sg13_lv_nmos}}} -match glob
 
+test write-read {a whole table from the writer is read back by the table reader} -body {
+    lassign [convert sg13_lv_nmos [full_sweep whole.txt]] status
+    source [file join $root casmire table.tcl]
+    set handle [::casmire::table::load [file join $folder out.tbl] -device sg13_lv_nmos -corner tt]
+    set point [::casmire::table::lookup $handle 5 0.26 0.51 0.62 0.35 27]
+    ::casmire::table::unload $handle
+    list $status [format "%.4e %.4e %.4f" [dict get $point id] [dict get $point gm] [dict get $point vth]]
+} -result {0 {1.0000e-12 1.0000e-11 0.4000}}
+
 test write-gate {a gate sweep that starts at the wrong voltage is refused at its line} -body {
     convert sg13_lv_nmos [full_sweep gate.txt 6700]
 } -match glob -result {1 0 {*gate.txt line 6701: gate at 2.0000e-02 V, 0.0 V expected}}

@@ -38,11 +38,15 @@ The model reports the intrinsic capacitances alone, so the overlap capacitances 
 
 A table is plain text. The header names the kit, the device, the corner, the md5 checksum of the kit's model files (cornerMOSlv.lib, sg13g2_moslv_mod.lib, sg13g2_moslv_parm.lib and the two PSP models), the width and finger count, each grid, the order of the dimensions (temp, l, vsb, vds, vgs, the last fastest) and the columns. The line `data` is followed by one line a point with the gate sweep value and the eleven quantities, in five significant digits.
 
-casmire/table.tcl reads a table whole. It refuses a table of another kit, device, corner, model checksum, column order, dimension order or finger count, a header key given twice, a row with a missing or extra field, a field that is not a decimal number (nan, inf and hex included), a wrong number of rows, and every row whose gate value differs from the VGS grid. Each refusal names the file and, where there is one, the line.
+casmire/table.tcl reads a table whole. It refuses a table of another kit, device, corner, model checksum, column order, dimension order or finger count, a header key given twice, a row with a missing or extra field, a field that is not a decimal number or does not fit a double, a wrong number of rows, and every row whose gate value differs from the VGS grid. Each refusal names the file and, where there is one, the line.
+
+A decimal number is an optional sign, an integer part without leading zeros, an optional fraction and an optional exponent (0.5, -1.7731e-14 and 1e-300 are read, 010, 00.5, 0b1, 0o7, 0x1F, nan and inf are refused). Tcl itself would read 010 as 8, 0b1 as 1 and 1e400 as infinity, so the reader scans every megabyte of data for letters, leading zeros, positive exponents of three digits and runs of twenty digits before the fields are converted, and checks a chunk with any of them field by field. A field beyond the range of a double (1e400, 1.8e308) is refused, while a field below it is read as the nearest double (1e-400 as 0).
 
 ## Lookup and solve
 
-`lookup` interpolates in all five dimensions between the neighbouring grid points. id, gm, gds, gmb, sid and sfl are interpolated as logarithms where all neighbours are positive, because a linear step of 20 mV misses the exponential current of weak inversion by several percent. The capacitances, vth and any quantity with a neighbour at or below zero are interpolated linearly. A coordinate outside the grid is refused with the device, the corner, the dimension and the range.
+`lookup` interpolates in all five dimensions between the neighbouring grid points, except in L below 0.5 um. id, gm, gds, gmb, sid and sfl are interpolated as logarithms where all neighbours are positive, because a linear step of 20 mV misses the exponential current of weak inversion by several percent. The capacitances, vth and any quantity with a neighbour at or below zero are interpolated linearly. A coordinate outside the grid is refused with the device, the corner, the dimension and the range.
+
+Below 0.5 um, L must be one of the grid lengths (0.13, 0.18, 0.26, 0.36 or 0.5 um, each within 1e-9 um). Any other L there is refused with the device, the corner, the L and the two grid lengths around it, and `solve` refuses it the same way. Interpolation between the short grid lengths misses ngspice by up to 12 % (see the comparison below), so the tool is held to the lengths that were simulated. From 0.5 um to 3.0 um, L is interpolated. The bound is held in the variable grid_only_below of casmire/table.tcl.
 
 `solve` finds the VGS that gives a wanted gm/ID or ID/W at one L, VDS, VSB and temperature by bisection. gm/ID is searched on the branch where it falls with VGS, above its peak. A gm/ID above the peak, or an ID/W outside the currents of the VGS grid, is refused.
 
@@ -54,6 +58,24 @@ tests/table.test compares four points halfway between grid points in VGS, VDS an
 | NMOS tt, moderate (0.26 um, 0.39 V, 0.50 V, 0.25 V, 27 C) | 17.4 | -0.50 % | -0.41 % | -0.66 % |
 | NMOS tt, strong (0.26 um, 0.71 V, 0.86 V, 0.35 V, 27 C) | 5.4 | -0.07 % | -0.06 % | +0.02 % |
 | PMOS tt (0.5 um, VSG 0.55 V, VSD 0.74 V, VBS 0.45 V, 125 C) | 9.1 | -0.20 % | -0.16 % | -0.17 % |
+
+tests/lookup_ngspice.test takes four points where interpolation in L missed ngspice in an earlier draw of 48 random points, and compares lookups at L between grid lengths and at the grid lengths on either side with ngspice ops of the same device (one run for each corner), against the same limits. The errors below come from a run of tests/lookup_ngspice.test on 2026-12-20 on the tables of that day. The lookups at L between grid lengths were made with the bound lowered to zero, and every one misses. At the grid lengths, three of the eight lookups are outside the 1 % limit for ID or gm, with errors of up to -1.33 % in gm. These three points lie at -40 C with VGS halfway between two gate steps, and a probe run at L = 0.18 um (tt, -40 C) gave errors of 0.1 % in ID when VGS was moved to 0.40 or 0.42 V and near 1 % when VDS or VSB was moved onto the grid instead, so the residue comes from the 20 mV gate step and not from L. The lookup at 0.6 um, above the bound, is off by -1.88 % in ID and -1.02 % in gm, outside the 1 % limit for both.
+
+| Point (VGS, VDS, VSB, temperature) | L (um) | ID error | gm error | gds error |
+| --- | --- | --- | --- | --- |
+| NMOS tt (0.41 V, 0.65 V, 0.13 V, -40 C) | 0.22, between grid lengths | -12.14 % | -10.16 % | -11.58 % |
+| | 0.18 | -1.01 % | -1.33 % | -1.41 % |
+| | 0.26 | -0.78 % | -0.60 % | -0.96 % |
+| | 0.6, interpolated above the bound | -1.88 % | -1.02 % | -0.64 % |
+| NMOS ff (0.37 V, 0.65 V, 0.49 V, -40 C) | 0.22, between grid lengths | -12.43 % | -12.23 % | -12.58 % |
+| | 0.18 | -0.80 % | -1.33 % | -1.04 % |
+| | 0.26 | -0.99 % | -1.04 % | -1.30 % |
+| NMOS ss (0.34 V, 1.17 V, 0.17 V, 27 C) | 0.43, between grid lengths | -3.64 % | -2.83 % | -3.43 % |
+| | 0.36 | -0.08 % | -0.16 % | -0.16 % |
+| | 0.5 | -0.07 % | -0.08 % | -0.15 % |
+| PMOS tt (VSG 0.63 V, VSD 0.49 V, VBS 0.32 V, 27 C) | 0.155, between grid lengths | +4.33 % | +4.37 % | +9.64 % |
+| | 0.13 | -0.22 % | -0.17 % | -0.10 % |
+| | 0.18 | -0.21 % | -0.15 % | -0.05 % |
 
 ## Benchmark
 
