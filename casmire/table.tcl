@@ -1,7 +1,8 @@
 source [file join [file dirname [file normalize [info script]]] table_format.tcl]
 
 namespace eval ::casmire::table {
-    # quantities that scale with W, and those interpolated as logarithms
+    # quantities that scale with W, and those interpolated as logarithms;
+    # vth and vdss are neither
     variable extensive {id gm gds gmb cgg cgs cgd cdd sid sfl}
     variable exponential {id gm gds gmb sid sfl}
     variable tables
@@ -16,49 +17,74 @@ namespace eval ::casmire::table {
     # ones are let through.
     variable suspect {[^-+.0-9eE \n]|(?:^|[ \n])[-+]?0[0-9]|[eE]\+?[0-9]{3}|[0-9]{20}}
     variable decimal {^[-+]?(?:(?:0|[1-9][0-9]*)(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
+    variable text_title "casmire device table 1"
+    variable binary_title "casmire binary table 1"
+    variable binary_keys {byte_order rows fields data_crc32 text_bytes text_md5}
 }
 
 # reading
 
+# A path ending in .bin is read as a binary table, any other as text. A
+# binary table that is refused is never replaced by its text.
 proc ::casmire::table::load {path args} {
+    variable tables
+    variable count
     set want [dict create -device "" -corner ""]
     foreach {option value} $args {
         if {![dict exists $want $option]} { error "unknown option $option" }
         dict set want $option $value
     }
-    if {![file exists $path]} { error "$path: no such table" }
-    set fid [open $path]
-    try {
-        return [read_table $path $fid $want]
-    } finally {
-        close $fid
+    if {[file extension $path] eq ".bin"} {
+        set table [read_binary $path $want]
+        dict set table form binary
+    } else {
+        if {![file exists $path]} { error "$path: no such table" }
+        set bytes [file size $path]
+        set time [file mtime $path]
+        set fid [open $path]
+        try {
+            set table [read_text $path $fid $want]
+        } finally {
+            close $fid
+        }
+        dict set table form text
+        dict set table text_bytes $bytes
+        dict set table text_time $time
     }
+
+    # strides in rows, last dimension fastest
+    set grid [dict get $table grid]
+    set strides [dict create]
+    set stride 1
+    foreach name [lreverse [dict keys $grid]] {
+        dict set strides $name $stride
+        set stride [expr {$stride * [llength [dict get $grid $name]]}]
+    }
+    dict set table path $path
+    dict set table strides $strides
+
+    set handle table[incr count]
+    set tables($handle) $table
+    return $handle
 }
 
-proc ::casmire::table::read_table {path fid want} {
+# Checks the header lines from the title to the line before data, numbered
+# from first, and returns the device, corner, width and grid.
+proc ::casmire::table::check_header {path head first want} {
     variable kit
     variable devices
     variable corners
     variable order
     variable columns
-    variable tables
-    variable count
-    variable suspect
+    variable text_title
 
-    # a table is plain ASCII, and this encoding converts fastest
-    fconfigure $fid -encoding iso8859-1
-    set head {}
-    while {[gets $fid line] >= 0 && $line ne "data"} { lappend head $line }
-    if {$line ne "data"} { error "$path: no data line" }
-
-    # header
-    if {[lindex $head 0] ne "casmire device table 1"} {
-        error "$path line 1: not a casmire device table"
+    if {[lindex $head 0] ne $text_title} {
+        error "$path line $first: not a casmire device table"
     }
     set header [dict create]
     set where [dict create]
     set grid [dict create]
-    set number 1
+    set number $first
     foreach line [lrange $head 1 end] {
         incr number
         if {[string trim $line] eq ""} continue
@@ -120,7 +146,12 @@ proc ::casmire::table::read_table {path fid want} {
         error "$at_corner: table of corner $corner, [dict get $want -corner] wanted"
     }
     if {[dict get $header columns] ne $columns} {
-        error "$at_columns: columns are [dict get $header columns], [join $columns] needed"
+        set absent [lmap name $columns {
+            if {$name in [dict get $header columns]} continue
+            set name
+        }]
+        set note [expr {[llength $absent] ? " (no [join $absent {, }])" : ""}]
+        error "$at_columns: columns are [dict get $header columns], [join $columns] needed$note"
     }
     if {[dict get $header order] ne $order} {
         error "$at_order: order is [dict get $header order], $order needed"
@@ -137,6 +168,25 @@ proc ::casmire::table::read_table {path fid want} {
         error "$at_models: built from other models than the kit's (checksum [dict get $header models])"
     }
 
+    # the grid in the order of the dimensions
+    set ordered [dict create]
+    foreach name $order { dict set ordered $name [dict get $grid $name] }
+    return [dict create device $device corner $corner width $width grid $ordered]
+}
+
+proc ::casmire::table::read_text {path fid want} {
+    variable order
+    variable columns
+    variable suspect
+
+    # a table is plain ASCII, and this encoding converts fastest
+    fconfigure $fid -encoding iso8859-1
+    set head {}
+    while {[gets $fid line] >= 0 && $line ne "data"} { lappend head $line }
+    if {$line ne "data"} { error "$path: no data line" }
+    set table [check_header $path $head 1 $want]
+    set grid [dict get $table grid]
+
     # data, read a megabyte and the rest of its last line at a time to keep
     # the peak memory low; a chunk with a suspect field is searched line by
     # line before it is converted
@@ -145,7 +195,7 @@ proc ::casmire::table::read_table {path fid want} {
     set fields [llength $columns]
     set gate_field [lsearch -exact $columns sweep]
     if {$gate_field < 0} { error "the column list has no sweep column" }
-    set sign [expr {$device eq "sg13_lv_pmos" ? -1.0 : 1.0}]
+    set sign [expr {[dict get $table device] eq "sg13_lv_pmos" ? -1.0 : 1.0}]
     set gates [lmap gate [dict get $grid vgs] { expr {$sign * $gate} }]
     set period [llength $gates]
     set line [expr {[llength $head] + 2}]
@@ -187,18 +237,10 @@ proc ::casmire::table::read_table {path fid want} {
     set found [expr {[string length $data] / (8 * $fields)}]
     if {$found != $rows} { error "$path: $found rows, $rows expected" }
 
-    # strides in rows, last dimension fastest
-    set strides [dict create]
-    set stride 1
-    foreach name [lreverse $order] {
-        dict set strides $name $stride
-        set stride [expr {$stride * [llength [dict get $grid $name]]}]
-    }
-
-    set handle table[incr count]
-    set tables($handle) [dict create path $path device $device corner $corner \
-        width $width grid $grid strides $strides fields $fields data $data]
-    return $handle
+    dict set table fields $fields
+    dict set table head $head
+    dict set table data $data
+    return $table
 }
 
 proc ::casmire::table::locate_fault {path chunk first fields} {
@@ -219,6 +261,168 @@ proc ::casmire::table::locate_fault {path chunk first fields} {
         }
         incr number
     }
+}
+
+# binary form
+
+# The binary form holds its own keys, the header of its text table line for
+# line, the line data and the doubles as the reader keeps them. It is checked
+# against the text table beside it (X.tbl for X.bin), which must be present.
+proc ::casmire::table::read_binary {path want} {
+    variable order
+    variable columns
+    variable text_title
+    variable binary_title
+    variable binary_keys
+
+    set rebuild "delete it and run make tables to rebuild it"
+    if {![file exists $path]} {
+        error "$path: no such binary table, run make tables to write it beside its text table"
+    }
+    set fid [open $path rb]
+    try {
+        set start [read $fid 65536]
+        set end [string first "\ndata\n" $start]
+        if {$end >= 0} {
+            seek $fid [expr {$end + 6}]
+            set data [read $fid]
+        }
+    } finally {
+        close $fid
+    }
+    if {$end < 0} { error "$path: no data line in its first 64 kB, $rebuild" }
+    set lines [split [string range $start 0 $end-1] \n]
+    if {[lindex $lines 0] ne $binary_title} {
+        error "$path line 1: not a casmire binary table, $rebuild"
+    }
+    set title [lsearch -exact $lines $text_title]
+    if {$title < 0} { error "$path: no text header, $rebuild" }
+
+    # own keys
+    set values [dict create]
+    set number 1
+    foreach line [lrange $lines 1 $title-1] {
+        incr number
+        if {[catch {llength $line} size] || $size != 2} {
+            error "$path line $number: garbled line, $rebuild"
+        }
+        lassign $line key value
+        if {$key ni $binary_keys} { error "$path line $number: unknown key $key, $rebuild" }
+        if {[dict exists $values $key]} { error "$path line $number: $key given twice, $rebuild" }
+        dict set values $key $value
+    }
+    foreach key $binary_keys {
+        if {![dict exists $values $key]} { error "$path: no $key, $rebuild" }
+    }
+    foreach key {rows fields data_crc32 text_bytes} {
+        if {![regexp {^[0-9]{1,18}$} [dict get $values $key]]} {
+            error "$path: $key [dict get $values $key] is not a count, $rebuild"
+        }
+    }
+    if {![regexp {^[0-9a-f]{32}$} [dict get $values text_md5]]} {
+        error "$path: text_md5 [dict get $values text_md5] is not an md5 checksum, $rebuild"
+    }
+    if {[dict get $values byte_order] ne $::tcl_platform(byteOrder)} {
+        error "$path: doubles of byte order [dict get $values byte_order], this machine is $::tcl_platform(byteOrder), $rebuild"
+    }
+
+    # the text header, checked as in a text table
+    set head [lrange $lines $title end]
+    set table [check_header $path $head [expr {$title + 1}] $want]
+    set rows 1
+    dict for {name grid} [dict get $table grid] { set rows [expr {$rows * [llength $grid]}] }
+    set fields [llength $columns]
+    if {[dict get $values rows] != $rows} {
+        error "$path: [dict get $values rows] rows, $rows in its grid, $rebuild"
+    }
+    if {[dict get $values fields] != $fields} {
+        error "$path: [dict get $values fields] fields, $fields in its columns, $rebuild"
+    }
+
+    # the text table it was written from
+    set text [file rootname $path].tbl
+    if {![file exists $text]} {
+        error "$path: its text table $text is missing, so the binary table cannot be checked"
+    }
+    if {[file size $text] != [dict get $values text_bytes]} {
+        error "$path: written from a text table of [dict get $values text_bytes] bytes,\
+            $text holds [file size $text], $rebuild"
+    }
+    set sum [lindex [exec md5sum $text] 0]
+    if {$sum ne [dict get $values text_md5]} {
+        error "$path: written from a text table of md5 [dict get $values text_md5], $text has md5 $sum, $rebuild"
+    }
+    set fid [open $text]
+    fconfigure $fid -encoding iso8859-1
+    try {
+        set number $title
+        foreach line [list {*}$head data] {
+            incr number
+            if {[gets $fid theirs] < 0 || $theirs ne $line} {
+                error "$path line $number: \"$line\" where $text line [expr {$number - $title}]\
+                    holds \"$theirs\", $rebuild"
+            }
+        }
+    } finally {
+        close $fid
+    }
+
+    # data
+    set expected [expr {$rows * $fields * 8}]
+    if {[string length $data] != $expected} {
+        error "$path: [string length $data] bytes of data, $expected expected for $rows rows\
+            of $fields doubles, $rebuild"
+    }
+    set crc [zlib crc32 $data]
+    if {$crc != [dict get $values data_crc32]} {
+        error "$path: data checksum $crc, [dict get $values data_crc32] in its header, $rebuild"
+    }
+
+    dict set table fields $fields
+    dict set table head $head
+    dict set table data $data
+    return $table
+}
+
+# Writes X.bin beside the text table X.tbl that the handle was loaded from,
+# and returns its path.
+proc ::casmire::table::write_binary {handle} {
+    variable tables
+    variable binary_title
+    if {![info exists tables($handle)]} { error "no table $handle" }
+    set table $tables($handle)
+    set source [dict get $table path]
+    if {[dict get $table form] ne "text"} {
+        error "$source: a binary table is written from a text table only"
+    }
+    set sum [lindex [exec md5sum $source] 0]
+    if {[file size $source] != [dict get $table text_bytes] || [file mtime $source] != [dict get $table text_time]} {
+        error "$source changed after it was loaded"
+    }
+    set data [dict get $table data]
+    set fields [dict get $table fields]
+    set lines [list $binary_title \
+        "byte_order $::tcl_platform(byteOrder)" \
+        "rows [expr {[string length $data] / (8 * $fields)}]" \
+        "fields $fields" \
+        "data_crc32 [zlib crc32 $data]" \
+        "text_bytes [dict get $table text_bytes]" \
+        "text_md5 $sum" \
+        {*}[dict get $table head] data]
+
+    set output [file rootname $source].bin
+    set fid [open $output.part wb]
+    try {
+        puts -nonewline $fid [join $lines \n]\n
+        puts -nonewline $fid $data
+        close $fid
+    } on error {message options} {
+        catch {close $fid}
+        file delete $output.part
+        return -options $options $message
+    }
+    file rename -force $output.part $output
+    return $output
 }
 
 proc ::casmire::table::unload {handle} {

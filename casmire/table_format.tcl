@@ -5,7 +5,7 @@ namespace eval ::casmire::table {
     variable order {temp l vsb vds vgs}
     # capacitances are totals with the overlaps, and cdd holds the drain
     # junction of one finger
-    variable columns {sweep id gm gds gmb cgg cgs cgd cdd vth sid sfl}
+    variable columns {sweep id gm gds gmb cgg cgs cgd cdd vth sid sfl vdss}
     variable model_files {
         ngspice/models/cornerMOSlv.lib ngspice/models/sg13g2_moslv_mod.lib
         ngspice/models/sg13g2_moslv_parm.lib ngspice/osdi/psp103.osdi ngspice/osdi/psp103_nqs.osdi

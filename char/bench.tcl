@@ -22,21 +22,42 @@ if {[llength $times] == 0} { error "no build times in $folder: run make tables f
 puts [format "table build: %d tables, %d to %d s each on one core (run in parallel)" \
     [llength $times] [tcl::mathfunc::min {*}$times] [tcl::mathfunc::max {*}$times]]
 
-# the six tables of one sizing
+# the six tables of one sizing, in binary form, and then each one as text
 set handles {}
-set loads {}
+set binary_loads {}
 foreach device {sg13_lv_nmos sg13_lv_pmos} {
     foreach corner {tt ss ff} {
         set start [clock milliseconds]
-        lappend handles [::casmire::table::load [file join $folder ${device}_$corner.tbl] \
+        lappend handles [::casmire::table::load [file join $folder ${device}_$corner.bin] \
             -device $device -corner $corner]
-        lappend loads [expr {([clock milliseconds] - $start) / 1000.0}]
+        lappend binary_loads [expr {([clock milliseconds] - $start) / 1000.0}]
     }
 }
 lassign [memory] resident peak
-puts [format "table load: %.1f to %.1f s each (goal 5 s)" \
-    [tcl::mathfunc::min {*}$loads] [tcl::mathfunc::max {*}$loads]]
-puts [format "memory with six tables: %.2f GB resident, %.2f GB peak (goal 3 GB)" $resident $peak]
+
+set text_loads {}
+foreach device {sg13_lv_nmos sg13_lv_pmos} {
+    foreach corner {tt ss ff} {
+        set start [clock milliseconds]
+        set handle [::casmire::table::load [file join $folder ${device}_$corner.tbl] \
+            -device $device -corner $corner]
+        lappend text_loads [expr {([clock milliseconds] - $start) / 1000.0}]
+        ::casmire::table::unload $handle
+    }
+}
+
+set index 0
+foreach device {sg13_lv_nmos sg13_lv_pmos} {
+    foreach corner {tt ss ff} {
+        puts [format "table load %s %s: %.2f s binary, %.1f s text" $device $corner \
+            [lindex $binary_loads $index] [lindex $text_loads $index]]
+        incr index
+    }
+}
+puts [format "table load: %.2f to %.2f s binary, %.1f to %.1f s text (goal 5 s)" \
+    [tcl::mathfunc::min {*}$binary_loads] [tcl::mathfunc::max {*}$binary_loads] \
+    [tcl::mathfunc::min {*}$text_loads] [tcl::mathfunc::max {*}$text_loads]]
+puts [format "memory with six binary tables: %.2f GB resident, %.2f GB peak (goal 3 GB)" $resident $peak]
 
 # lookups at a point off the grid in every dimension but temperature, with L
 # between grid values where the reader still interpolates it

@@ -19,7 +19,7 @@ foreach celsius -40 27 125
     * the temperature does not survive a reset, so it is set after every one
     option temp = $celsius
     * a reset drops the save list, so it is given again after every one
-    save @n.xm1.nDEVICE[ids] @n.xm1.nDEVICE[gm] @n.xm1.nDEVICE[gds] @n.xm1.nDEVICE[gmb] @n.xm1.nDEVICE[cgg] @n.xm1.nDEVICE[cgs] @n.xm1.nDEVICE[cgd] @n.xm1.nDEVICE[cdd] @n.xm1.nDEVICE[cgsol] @n.xm1.nDEVICE[cgdol] @n.xm1.nDEVICE[cjd] @n.xm1.nDEVICE[vth] @n.xm1.nDEVICE[sid] @n.xm1.nDEVICE[sfl]
+    save @n.xm1.nDEVICE[ids] @n.xm1.nDEVICE[gm] @n.xm1.nDEVICE[gds] @n.xm1.nDEVICE[gmb] @n.xm1.nDEVICE[cgg] @n.xm1.nDEVICE[cgs] @n.xm1.nDEVICE[cgd] @n.xm1.nDEVICE[cdd] @n.xm1.nDEVICE[cgsol] @n.xm1.nDEVICE[cgdol] @n.xm1.nDEVICE[cjd] @n.xm1.nDEVICE[vth] @n.xm1.nDEVICE[sid] @n.xm1.nDEVICE[sfl] @n.xm1.nDEVICE[vdss]
     foreach body BODY
       alter vb dc = $body
       dc vg 0 SIGN1.32 SIGN0.02 vd 0 SIGN1.32 SIGN0.04
@@ -28,7 +28,7 @@ foreach celsius -40 27 125
       let cgst = @n.xm1.nDEVICE[cgs] + @n.xm1.nDEVICE[cgsol]
       let cgdt = @n.xm1.nDEVICE[cgd] + @n.xm1.nDEVICE[cgdol]
       let cddt = @n.xm1.nDEVICE[cdd] + @n.xm1.nDEVICE[cgdol] + @n.xm1.nDEVICE[cjd]
-      wrdata sweep.txt @n.xm1.nDEVICE[ids] @n.xm1.nDEVICE[gm] @n.xm1.nDEVICE[gds] @n.xm1.nDEVICE[gmb] cggt cgst cgdt cddt @n.xm1.nDEVICE[vth] @n.xm1.nDEVICE[sid] @n.xm1.nDEVICE[sfl]
+      wrdata sweep.txt @n.xm1.nDEVICE[ids] @n.xm1.nDEVICE[gm] @n.xm1.nDEVICE[gds] @n.xm1.nDEVICE[gmb] cggt cgst cgdt cddt @n.xm1.nDEVICE[vth] @n.xm1.nDEVICE[sid] @n.xm1.nDEVICE[sfl] @n.xm1.nDEVICE[vdss]
       destroy all
     end
     echo progress DEVICE CORNER $celsius C $channel

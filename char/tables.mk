@@ -3,7 +3,7 @@ TABLE_CORNERS := tt ss ff sf fs
 TABLES := $(foreach device,$(TABLE_DEVICES),$(foreach corner,$(TABLE_CORNERS),build/tables/$(device)_$(corner).tbl))
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 
-tables: $(TABLES)
+tables: $(TABLES) $(TABLES:.tbl=.bin)
 
 # one ngspice a table in its own folder, with a copy of the kit's .spiceinit
 build/tables/%.tbl: char/sweep.sp char/write_table.tcl casmire/table_format.tcl
@@ -28,3 +28,8 @@ build/tables/%.tbl: char/sweep.sp char/write_table.tcl casmire/table_format.tcl
 	rm -f build/char/$*/sweep.txt; \
 	echo $$(( $$(date +%s) - start )) > build/tables/$*.seconds; \
 	echo "table $$device $$corner: $$(( $$(date +%s) - start )) s"
+
+# the binary form, written from a table that the text reader has read in full
+build/tables/%.bin: build/tables/%.tbl casmire/table.tcl casmire/table_format.tcl char/write_table.tcl
+	@rm -f $@
+	@tclsh char/write_table.tcl -binary $< || { rm -f $@; exit 1; }

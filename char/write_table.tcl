@@ -1,4 +1,5 @@
-# turns the wrdata output of sweep.sp into a device table
+# turns the wrdata output of sweep.sp into a device table, or with -binary
+# writes the binary form beside a table after reading it in full
 set grid {
     temp {-40 27 125}
     l {0.13 0.18 0.26 0.36 0.5 0.72 1.0 1.5 2.0 3.0}
@@ -8,6 +9,28 @@ set grid {
 }
 source [file join [file dirname [file normalize [info script]]] .. casmire table_format.tcl]
 set columns [lrange $::casmire::table::columns 1 end]
+
+if {[lindex $argv 0] eq "-binary"} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh write_table.tcl -binary TABLE"
+        exit 2
+    }
+    source [file join [file dirname [file normalize [info script]]] .. casmire table.tcl]
+    set table [lindex $argv 1]
+    set start [clock milliseconds]
+    set handle [::casmire::table::load $table]
+    set output [::casmire::table::write_binary $handle]
+
+    # read back through every check of the binary reader
+    set copy [::casmire::table::load $output]
+    if {[::casmire::table::get $copy data] ne [::casmire::table::get $handle data]} {
+        file delete $output
+        puts stderr "$output: the data read back differ from $table"
+        exit 1
+    }
+    puts [format "%s: written to %s in %.1f s" $table $output [expr {([clock milliseconds] - $start) / 1000.0}]]
+    exit 0
+}
 
 proc values {spec} {
     if {[lindex $spec 0] ne "steps"} { return $spec }
@@ -22,7 +45,7 @@ proc values {spec} {
 
 lassign $argv device corner sweep output
 if {$output eq ""} {
-    puts stderr "usage: tclsh write_table.tcl DEVICE CORNER SWEEP OUTPUT"
+    puts stderr "usage: tclsh write_table.tcl DEVICE CORNER SWEEP OUTPUT | -binary TABLE"
     exit 2
 }
 switch -- $device {

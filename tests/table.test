@@ -5,7 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root casmire table.tcl]
 source [file join $root tests cases table small.tcl]
 set built [file join $root build tables]
-set quantities {id gm gds gmb cgg cgs cgd cdd vth sid sfl}
+set quantities {id gm gds gmb cgg cgs cgd cdd vth sid sfl vdss}
 
 set base [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 set scratch [file normalize [file join $base casmire-table-test-[pid]]]
@@ -141,7 +141,7 @@ proc row_misses {point line scale} {
         lappend misses "keys [dict keys $point]"
     }
     foreach name $quantities stored [lrange $line 1 end] {
-        set expected [expr {$name eq "vth" ? $stored : $stored * $scale}]
+        set expected [expr {$name in {vth vdss} ? $stored : $stored * $scale}]
         set value [dict get $point $name]
         if {abs($value - $expected) > 1e-9 * abs($expected)} {
             lappend misses "$name $value, stored $expected"
@@ -152,8 +152,9 @@ proc row_misses {point line scale} {
 
 # operating point of one device of W = 5 um in its own ngspice run; PMOS
 # biases are given as VSG, VSD and VBS, and ID is taken from the current
-# through the drain supply vd, so a sign slip in the table shows up as a miss
-proc simulate {device l vgs vds vsb temp} {
+# through the drain supply vd, so a sign slip in the table shows up as a miss.
+# vdss is taken as ngspice prints it, in the device's own sense.
+proc run_op {device l vgs vds vsb temp} {
     global env scratch
     set folder [file join $scratch op-$device-$vgs-$vds]
     file mkdir $folder
@@ -171,7 +172,7 @@ proc simulate {device l vgs vds vsb temp} {
         ".control" \
         "set num_threads=1" \
         "op" \
-        "print i(vd) $instance\[gm\] $instance\[gds\]" \
+        "print i(vd) $instance\[gm\] $instance\[gds\] $instance\[vdss\]" \
         ".endc" \
         ".end"] \n]
     set fid [open [file join $folder op.sp] w]
@@ -185,13 +186,25 @@ proc simulate {device l vgs vds vsb temp} {
     if {$code} { error "ngspice failed in $folder: $output" }
 
     set result [dict create]
-    foreach {name pattern} [list id {i\(vd\)} gm "$instance\\\[gm\\\]" gds "$instance\\\[gds\\\]"] {
+    foreach {name pattern} [list id {i\(vd\)} gm "$instance\\\[gm\\\]" gds "$instance\\\[gds\\\]" \
+            vdss "$instance\\\[vdss\\\]"] {
         if {![regexp -line "^$pattern = (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
             error "ngspice in $folder printed no $name: $output"
         }
         dict set result $name $value
     }
     dict set result id [expr {-$sign * [dict get $result id]}]
+    return $result
+}
+
+# each point is simulated once, and a failed run is raised again
+proc simulate {args} {
+    global simulated
+    if {![info exists simulated($args)]} {
+        set simulated($args) [list [catch {run_op {*}$args} result] $result]
+    }
+    lassign $simulated($args) code result
+    if {$code} { error $result }
     return $result
 }
 
@@ -223,7 +236,7 @@ test table-grid-point {a lookup at an interior grid point equals the stored row}
     row_misses [::casmire::table::lookup [real sg13_lv_nmos] 5 0.26 0.5 0.6 0.3 27] $line 1.0
 } -result {}
 
-test table-grid-point-width {a lookup at W = 10 um doubles all but vth} -body {
+test table-grid-point-width {a lookup at W = 10 um doubles all but vth and vdss} -body {
     set coordinates {temp 27 l 0.26 vsb 0.3 vds 0.6 vgs 0.5}
     set line [table_row [file join $built sg13_lv_nmos_tt.tbl] $coordinates]
     row_misses [::casmire::table::lookup [real sg13_lv_nmos] 10 0.26 0.5 0.6 0.3 27] $line 2.0
@@ -263,6 +276,28 @@ test table-ngspice-strong {off-grid lookup in strong inversion matches ngspice o
 
 test table-ngspice-pmos {off-grid PMOS lookup at VSG, VSD and VBS matches ngspice op} -body {
     compare sg13_lv_pmos 0.5 0.55 0.74 0.45 125 {0 100}
+} -result {}
+
+# saturation voltage against ngspice, within 2 %, with the values printed for
+# the record; ngspice gives it as a positive number for both devices
+
+proc vdss_miss {device l vgs vds vsb temp} {
+    set simulated [dict get [simulate $device $l $vgs $vds $vsb $temp] vdss]
+    set stored [dict get [::casmire::table::lookup [real $device] 5 $l $vgs $vds $vsb $temp] vdss]
+    set error [expr {$stored / $simulated - 1}]
+    puts [format "%s vdss table %.5g V, ngspice %.5g V (%+.2f %%)" $device $stored $simulated [expr {100 * $error}]]
+    if {$simulated <= 0 || abs($error) > 0.02} {
+        return [format "vdss table %.4g ngspice %.4g (%+.2f %%)" $stored $simulated [expr {100 * $error}]]
+    }
+    return ""
+}
+
+test table-ngspice-vdss-nmos {off-grid NMOS vdss in strong inversion matches ngspice op} -body {
+    vdss_miss sg13_lv_nmos 0.26 0.71 0.86 0.35 27
+} -result {}
+
+test table-ngspice-vdss-pmos {off-grid PMOS vdss is positive and matches ngspice op} -body {
+    vdss_miss sg13_lv_pmos 0.5 0.55 0.74 0.45 125
 } -result {}
 
 # solve on the real tables
@@ -396,6 +431,15 @@ test table-small-width {W = 2.5 um halves cgg and id but not vth} -setup {
     set point [::casmire::table::lookup [load_small] 2.5 0.25 0.45 0.5 0.3 52]
     format "%.6e %.6e %.6f" [dict get $point cgg] [dict get $point id] [dict get $point vth]
 } -result {1.617500e-15 4.987091e-06 0.307500}
+
+test table-small-vdss {vdss between grid points in every dimension, at two widths} -setup {
+    set ::casmire::table::grid_only_below 0.2
+} -cleanup {
+    set ::casmire::table::grid_only_below $held
+} -body {
+    set handle [load_small]
+    lmap w {5 2.5} { format %.6f [dict get [::casmire::table::lookup $handle $w 0.25 0.45 0.5 0.3 52] vdss] }
+} -result {0.198500 0.198500}
 
 test table-small-linear-fallback {gmb is interpolated linearly next to a zero} -body {
     format %.6e [dict get [::casmire::table::lookup [load_small] 5 0.2 0.45 0.6 0 27] gmb]
@@ -580,6 +624,11 @@ test table-columns-sweep-second-gate {with the gate column second, a wrong gate 
     load_error $path
 } -match contains -result {{line 30: gate at 0.7 V}}
 
+test table-columns-old {a table of the column list before vdss is refused by its columns} -body {
+    set path [write_case old_columns [relaid_text [lrange $layout 0 end-1] {lrange $fields 0 end-1}]]
+    load_error $path
+} -match contains -result [list "[file join $scratch old_columns.tbl] line 14: columns are sweep id gm gds gmb cgg cgs cgd cdd vth sid sfl," "(no vdss)"]
+
 # refused tables
 
 set missing [file join $scratch nothere.tbl]
@@ -640,16 +689,16 @@ test table-read-no-data {a table without its data line is refused} -body {
 } -match contains -result [list $path data]
 
 set path [write_case short_row [replace_line [small_text] 40 [lrange [line_of [small_text] 40] 0 end-1]]]
-test table-read-short-row {a row of 11 fields is refused at its line} -body {
+test table-read-short-row {a row of 12 fields is refused at its line} -body {
     load_error $path
-} -match contains -result [list $path "line 40" "11 fields"]
+} -match contains -result [list $path "line 40" "12 fields"]
 
 set text [small_text]
 set text [replace_line $text 40 [lrange [line_of $text 40] 0 end-1]]
 set path [write_case short_long_row [replace_line $text 41 "[line_of $text 41] 0"]]
 test table-read-short-long-row {a short row followed by a long one is refused at the short row} -body {
     load_error $path
-} -match contains -result [list $path "line 40" "11 fields"]
+} -match contains -result [list $path "line 40" "12 fields"]
 
 set path [write_case text_field [replace_field [small_text] 50 3 high]]
 test table-read-text-field {a field that is not a number is refused at its line} -body {
@@ -756,9 +805,9 @@ test table-read-chunks-field {a field of 010 in the third chunk is refused at it
 } -match contains -result [list $path "line 15000:" "010 is not a decimal number"]
 
 set path [write_case big_short [replace_line $big 15000 [lrange [line_of $big 15000] 0 end-1]]]
-test table-read-chunks-short-row {a row of 11 fields in the third chunk is refused at its line} -body {
+test table-read-chunks-short-row {a row of 12 fields in the third chunk is refused at its line} -body {
     load_error $path
-} -match contains -result [list $path "line 15000:" "11 fields"]
+} -match contains -result [list $path "line 15000:" "12 fields"]
 
 set path [write_case big_blank [replace_line $big 9000 ""]]
 test table-read-chunks-blank-line {a blank line in the second chunk is refused at its line} -body {
@@ -785,15 +834,15 @@ test table-read-pmos-sign {a PMOS table with positive gate values is refused} -b
     load_error $path
 } -match contains -result [list $path "line 16" "gate at 0.2 V, -0.2 V expected"]
 
-set path [write_case swapped_columns [replace_line [small_text] 14 "columns sweep gm id gds gmb cgg cgs cgd cdd vth sid sfl"]]
+set path [write_case swapped_columns [replace_line [small_text] 14 "columns sweep gm id gds gmb cgg cgs cgd cdd vth sid sfl vdss"]]
 test table-read-swapped-columns {a header naming gm before id is refused} -body {
     load_error $path
 } -match contains -result [list $path "sweep gm id"]
 
-set path [write_case missing_column [replace_line [small_text] 14 "columns sweep id gm gds gmb cgg cgs cgd cdd vth sid"]]
+set path [write_case missing_column [replace_line [small_text] 14 "columns sweep id gm gds gmb cgg cgs cgd cdd vth sid vdss"]]
 test table-read-missing-column {a header without sfl is refused} -body {
     load_error $path
-} -match contains -result [list $path "columns are"]
+} -match contains -result [list $path "columns are" "(no sfl)"]
 
 set path [write_case swapped_order [replace_line [small_text] 13 "order temp l vsb vgs vds"]]
 test table-read-swapped-order {a header with VGS before VDS in the order is refused} -body {
@@ -827,6 +876,215 @@ test table-read-models {a table built from other models is refused} -body {
 test table-read-option {an unknown load option is refused} -body {
     load_error [small_case options] -kit ihp-sg13g2
 } -match contains -result {{unknown option -kit}}
+
+# binary form
+
+# the small table written as NAME.tbl and NAME.bin
+proc binary_case {name args} {
+    set handle [::casmire::table::load [small_case $name {*}$args]]
+    set path [::casmire::table::write_binary $handle]
+    ::casmire::table::unload $handle
+    return $path
+}
+
+proc read_bytes {path} {
+    set fid [open $path rb]
+    set bytes [read $fid]
+    close $fid
+    return $bytes
+}
+
+proc write_bytes {path bytes} {
+    set fid [open $path wb]
+    puts -nonewline $fid $bytes
+    close $fid
+}
+
+# the header of a binary table passed through a line edit, numbered from 1
+proc edit_binary {path command args} {
+    set bytes [read_bytes $path]
+    set end [expr {[string first "\ndata\n" $bytes] + 1}]
+    set head [$command [string range $bytes 0 $end-1] {*}$args]
+    write_bytes $path $head[string range $bytes $end end]
+}
+
+# 96 rows of 13 doubles
+set small_bytes 9984
+
+test table-binary-same {a binary table gives the data and lookups of its text} -setup {
+    set ::casmire::table::grid_only_below 0.2
+} -cleanup {
+    set ::casmire::table::grid_only_below $held
+} -body {
+    set path [binary_case same]
+    set text [::casmire::table::load [file rootname $path].tbl]
+    set binary [::casmire::table::load $path -device sg13_lv_nmos -corner tt]
+    set differ {}
+    foreach point {{5 0.2 0.2 0.2 0 27} {5 0.2 0.45 0.5 0 27} {2.5 0.25 0.45 0.5 0.3 52} {5 0.4 0.8 1.0 0.4 127}} {
+        if {[::casmire::table::lookup $text {*}$point] ne [::casmire::table::lookup $binary {*}$point]} {
+            lappend differ $point
+        }
+    }
+    set data_bytes [expr {[file size $path] - [string first "\ndata\n" [read_bytes $path]] - 6}]
+    list $data_bytes [string equal [::casmire::table::get $text data] [::casmire::table::get $binary data]] \
+        $differ [lmap key {device corner width} { ::casmire::table::get $binary $key }]
+} -result [list $small_bytes 1 {} {sg13_lv_nmos tt 5}]
+
+test table-binary-same-pmos {a binary PMOS ss table gives the data of its text} -body {
+    set path [binary_case same_pmos -device sg13_lv_pmos -corner ss]
+    set text [::casmire::table::load [file rootname $path].tbl]
+    set binary [::casmire::table::load $path -device sg13_lv_pmos -corner ss]
+    list [string equal [::casmire::table::get $text data] [::casmire::table::get $binary data]] \
+        [format %.6f [dict get [::casmire::table::lookup $binary 5 0.2 0.45 0.5 0 27] vdss]]
+} -result {1 0.175000}
+
+test table-binary-missing {a missing binary table is refused with the way to build it} -body {
+    load_error [file join $scratch none.bin]
+} -match contains -result [list "[file join $scratch none.bin]: no such binary table" "make tables"]
+
+test table-binary-no-text {a binary table without its text table beside it is refused} -body {
+    set path [binary_case lone]
+    file delete [file rootname $path].tbl
+    load_error $path
+} -match contains -result [list "[file join $scratch lone.bin]: its text table [file join $scratch lone.tbl] is missing"]
+
+test table-binary-byte {a binary table with one data byte changed is refused by its checksum} -body {
+    set path [binary_case byte]
+    set bytes [read_bytes $path]
+    set at [expr {[string length $bytes] - 5000}]
+    binary scan $bytes @${at}cu value
+    write_bytes $path [string replace $bytes $at $at [binary format c [expr {$value ^ 1}]]]
+    load_error $path
+} -match contains -result [list "[file join $scratch byte.bin]: data checksum" "in its header" "make tables"]
+
+test table-binary-cut-byte {a binary table one byte short is refused by its length} -body {
+    set path [binary_case cut_byte]
+    set bytes [read_bytes $path]
+    write_bytes $path [string range $bytes 0 end-1]
+    load_error $path
+} -match contains -result [list "[file join $scratch cut_byte.bin]: [expr {$small_bytes - 1}] bytes of data, $small_bytes expected" "make tables"]
+
+test table-binary-cut-row {a binary table without its last row is refused by its length} -body {
+    set path [binary_case cut_row]
+    set bytes [read_bytes $path]
+    write_bytes $path [string range $bytes 0 end-104]
+    load_error $path
+} -match contains -result [list "[file join $scratch cut_row.bin]: [expr {$small_bytes - 104}] bytes of data"]
+
+test table-binary-long-byte {a binary table one byte long is refused by its length} -body {
+    set path [binary_case long_byte]
+    write_bytes $path "[read_bytes $path]\0"
+    load_error $path
+} -match contains -result [list "[file join $scratch long_byte.bin]: [expr {$small_bytes + 1}] bytes of data, $small_bytes expected"]
+
+test table-binary-corner {a binary table whose header gives corner ss beside a tt text is refused} -body {
+    set path [binary_case corner]
+    edit_binary $path replace_line 11 "corner ss"
+    load_error $path
+} -match contains -result [list "[file join $scratch corner.bin] line 11: \"corner ss\" where [file join $scratch corner.tbl] line 4 holds \"corner tt\"" "make tables"]
+
+test table-binary-corner-wanted {a tt binary table asked for as ss is refused by its header} -body {
+    load_error [binary_case wanted] -corner ss
+} -match contains -result [list "[file join $scratch wanted.bin] line 11: table of corner tt, ss wanted"]
+
+test table-binary-models {a binary table from other models is refused} -body {
+    set path [binary_case models]
+    edit_binary $path replace_line 12 "models 00000000000000000000000000000000"
+    load_error $path
+} -match contains -result [list "[file join $scratch models.bin] line 12: built from other models" 00000000000000000000000000000000]
+
+test table-binary-old-columns {a binary table of the column list before vdss is refused by its columns} -body {
+    set path [binary_case old_binary_columns]
+    edit_binary $path replace_line 21 "columns [lrange $layout 0 end-1]"
+    load_error $path
+} -match contains -result [list "[file join $scratch old_binary_columns.bin] line 21: columns are" "(no vdss)"]
+
+test table-binary-stale-digit {a binary table whose text changed in one digit is refused by the md5} -body {
+    set path [binary_case stale_digit]
+    set text [file rootname $path].tbl
+    set field [lindex [split [line_of [small_text] 82] " "] 9]
+    set digit [expr {([string index $field end] + 1) % 10}]
+    write_case stale_digit [replace_field [small_text] 82 9 [string range $field 0 end-1]$digit]
+    list [expr {[file size $text] == [string length [small_text]]}] [load_error $path]
+} -match contains -result [list 1 "[file join $scratch stale_digit.bin]: written from a text table of md5" "make tables"]
+
+test table-binary-stale-size {a binary table whose text grew by one row is refused by its size} -body {
+    set path [binary_case stale_size]
+    write_case stale_size "[small_text][line_of [small_text] 111]\n"
+    load_error $path
+} -match contains -result [list "[file join $scratch stale_size.bin]: written from a text table of" "bytes" "make tables"]
+
+foreach {name number line expected} {
+    title 1 {casmire binary table 2} {line 1: not a casmire binary table}
+    byte-order 2 {byte_order bigEndian} {byte order bigEndian}
+    rows 3 {rows 95} {95 rows, 96 in its grid}
+    rows-text 3 {rows 9x} {rows 9x is not a count}
+    fields 4 {fields 12} {12 fields, 13 in its columns}
+    crc-text 5 {data_crc32 -1} {data_crc32 -1 is not a count}
+    crc-twice 5 {rows 96} {line 5: rows given twice}
+    md5-text 7 {text_md5 nokit} {text_md5 nokit is not an md5 checksum}
+    unknown-key 6 {text_size 10} {line 6: unknown key text_size}
+    garbled-line 6 "text_bytes \{14" {line 6: garbled line}
+} {
+    test table-binary-$name "a binary table with the header line {$line} is refused" -body {
+        set path [binary_case key_$name]
+        edit_binary $path replace_line $number $line
+        load_error $path
+    } -match contains -result [list "[file join $scratch key_$name.bin]" $expected "make tables"]
+}
+
+test table-binary-missing-key {a binary table without its data checksum is refused} -body {
+    set path [binary_case no_crc]
+    edit_binary $path remove_line 5
+    load_error $path
+} -match contains -result [list "[file join $scratch no_crc.bin]: no data_crc32" "make tables"]
+
+test table-binary-text-file {a text table named .bin is refused as not binary} -body {
+    set path [file join $scratch text.bin]
+    file copy -force [small_case text] $path
+    load_error $path
+} -match contains -result [list "[file join $scratch text.bin] line 1: not a casmire binary table" "make tables"]
+
+test table-binary-garbled {a binary table of random bytes without a data line is refused} -body {
+    set path [file join $scratch noise.bin]
+    expr {srand(7)}
+    write_bytes $path [binary format c* [lmap index [lrepeat 4000 0] { expr {int(rand() * 256)} }]]
+    load_error $path
+} -match contains -result [list "[file join $scratch noise.bin]: no data line" "make tables"]
+
+test table-binary-from-binary {a binary table is not written from a binary handle} -body {
+    set handle [::casmire::table::load [binary_case again]]
+    ::casmire::table::write_binary $handle
+} -returnCodes error -match contains -result {{again.bin: a binary table is written from a text table only}}
+
+test table-binary-text-changed {a binary table is not written from a text that changed after loading} -body {
+    set path [small_case changed]
+    set handle [::casmire::table::load $path]
+    write_case changed "[small_text]\n"
+    list [catch {::casmire::table::write_binary $handle} message] $message [file exists [file join $scratch changed.bin]]
+} -match contains -result [list "1 {$scratch/changed.tbl changed after it was loaded} 0"]
+
+# the binary forms of the real tt tables against their text
+
+proc real_binary {device} {
+    global built loaded_binary
+    if {![info exists loaded_binary($device)]} {
+        set path [file join $built ${device}_tt.bin]
+        set loaded_binary($device) [list [catch {::casmire::table::load $path -device $device -corner tt} result] $result]
+    }
+    lassign $loaded_binary($device) code result
+    if {$code} { error $result }
+    return $result
+}
+
+foreach device {sg13_lv_nmos sg13_lv_pmos} {
+    test table-binary-real-$device "the binary $device tt table holds the data of its text" -body {
+        set text [real $device]
+        set binary [real_binary $device]
+        list [string equal [::casmire::table::get $text data] [::casmire::table::get $binary data]] \
+            [expr {[::casmire::table::lookup $text 7 0.72 0.47 0.61 0.05 27] eq [::casmire::table::lookup $binary 7 0.72 0.47 0.61 0.05 27]}]
+    } -result {1 1}
+}
 
 file delete -force $scratch
 cleanupTests

@@ -4,6 +4,7 @@
 #   cgg  1e-15 (1 + 2 vgs + 0.5 vds + vgs vds + 0.3 vsb + l + 0.01 temp)
 #   gm   ratio * id, with one ratio for each gate point
 #   gmb  1e-6 (vgs - 0.4), which is not positive at the two lowest gate points
+#   vdss 0.1 + 0.2 (vgs - 0.2) + 0.05 vds + 0.02 vsb + 0.1 (l - 0.2) + 0.0005 (temp - 27)
 
 namespace eval ::small {
     variable grid {
@@ -28,7 +29,8 @@ proc ::small::point {vgs vds vsb l temp ratio} {
     set vth [expr {0.3 + 0.1 * $vsb + 0.05 * ($l - 0.2) - 0.001 * ($temp - 27)}]
     set sid [expr {1e-18 * $id}]
     set sfl [expr {1e-12 * $id}]
-    return [list $id $gm $gds $gmb $cgg $cgs $cgd $cdd $vth $sid $sfl]
+    set vdss [expr {0.1 + 0.2 * ($vgs - 0.2) + 0.05 * $vds + 0.02 * $vsb + 0.1 * ($l - 0.2) + 0.0005 * ($temp - 27)}]
+    return [list $id $gm $gds $gmb $cgg $cgs $cgd $cdd $vth $sid $sfl $vdss]
 }
 
 proc ::small::table {args} {
@@ -51,7 +53,7 @@ proc ::small::table {args} {
         "corner [dict get $options -corner]" "models $models" "width_um 5" "fingers 1"]
     dict for {name values} $grid { lappend lines "grid $name $values" }
     lappend lines "order [dict keys $grid]" \
-        "columns sweep id gm gds gmb cgg cgs cgd cdd vth sid sfl" data
+        "columns sweep id gm gds gmb cgg cgs cgd cdd vth sid sfl vdss" data
 
     foreach temp [dict get $grid temp] {
         foreach l [dict get $grid l] {
