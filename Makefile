@@ -2,11 +2,24 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 JOBS ?= $(shell nproc)
 XSCHEM := xschem -n -s -q -x -r --rcfile design/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all tables netlists layout geometry op test bench check signoff
+.PHONY: all tables sizing sizing-install netlists layout geometry op benches test bench check signoff
 
-all: tables netlists layout
+all: tables sizing netlists layout
 
 include char/tables.mk
+
+# the tool sizes into build/; the designer installs the result and commits it
+SIZING_TABLES := $(foreach device,$(TABLE_DEVICES),$(foreach corner,tt ss ff,build/tables/$(device)_$(corner).bin))
+SIZED := build/sizing/tia/sizing.tcl build/sizing/tia/tia.sch build/sizing/tia/tia_pair.sch
+
+sizing: build/sizing/tia/sizing.tcl
+
+build/sizing/tia/sizing.tcl: bin/casmire $(wildcard casmire/*.tcl) design/tia/choices.tcl signoff/tia.limits.toml \
+		design/tia/tia.sch design/tia/tia_pair.sch $(SIZING_TABLES)
+	tclsh bin/casmire size tia
+
+sizing-install: build/sizing/tia/sizing.tcl
+	cp $(SIZED) design/tia/
 
 netlists: build/netlist/tia_pair.spice build/netlist/tia.spice
 
@@ -22,7 +35,7 @@ build/netlist/%.spice: design/tia/%.sch design/tia/%.sym design/xschemrc
 layout: build/gds/tia_pair.gds
 
 # magic runs in its own folder because the generator leaves scratch cells there
-build/gds/%.gds: layout/%.tcl layout/lib.tcl
+build/gds/%.gds: layout/%.tcl layout/lib.tcl design/tia/sizing.tcl
 	@mkdir -p build/mag/$* build/gds
 	rm -f $@ build/mag/$*/$*.gds
 	cd build/mag/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null >magic.log 2>&1 \
@@ -38,9 +51,14 @@ test: tables netlists
 
 bench: tables
 	tclsh char/bench.tcl
+	@tclsh bin/casmire size tia | grep -E '^(tables loaded|searched|written)'
+
 
 op: netlists
 	tclsh benches/tia/run_op.tcl tt ss_cold_low ss_hot_low ff_cold_high ff_hot_high
+
+benches: netlists
+	tclsh benches/tia/run_benches.tcl
 
 signoff:
 	signoff run signoff/tia.toml

@@ -63,7 +63,6 @@ proc ::casmire::bench::shown {path} {
 # the deck at one corner, with lines added at the end of its control block;
 # the result holds the deck and corner, so that a missing figure can name them
 proc ::casmire::bench::run {deck corner netlists folder {added {}}} {
-    global env
     if {![file exists $deck]} { error "deck $deck is missing" }
     set fid [open $deck]
     set lines [split [read $fid] \n]
@@ -84,18 +83,52 @@ proc ::casmire::bench::run {deck corner netlists folder {added {}}} {
     set fid [open [file join $folder deck.sp] w]
     puts $fid $text
     close $fid
-    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b deck.sp 2>@1} output]
-    cd $here
-    set fid [open [file join $folder ngspice.log] w]
-    puts $fid $output
-    close $fid
+    lassign [ngspice $folder deck.sp] status output
     if {$status} {
         error "ngspice failed at [dict get $corner name]: see [file join $folder ngspice.log]"
     }
     return [dict create deck [shown $deck] corner [dict get $corner name] figures [figures $output]]
+}
+
+# one batch run of a deck in its own folder, the log kept beside it; the
+# result is the exit status and the output
+proc ::casmire::bench::ngspice {folder deck} {
+    global env
+    # signoff points SPICE_USERINIT_DIR at its own init file, and a copy in
+    # the run folder would be read in its place
+    if {![info exists env(SPICE_USERINIT_DIR)]} {
+        file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $folder .spiceinit]
+    }
+    set here [pwd]
+    cd $folder
+    set status [catch {exec env PDK=ihp-sg13g2 ngspice -b $deck 2>@1} output]
+    cd $here
+    set fid [open [file join $folder ngspice.log] w]
+    puts $fid $output
+    close $fid
+    return [list $status $output]
+}
+
+# a command bench at one corner, with the header and netlist that signoff
+# would give it; the result has the form of a deck's
+proc ::casmire::bench::command {script corner netlist folder} {
+    if {![file exists $script]} { error "command bench $script is missing" }
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    set fid [open $header w]
+    puts $fid [header $corner {}]
+    close $fid
+    set status [catch {exec [info nameofexecutable] $script -netlist $netlist -header $header -dir $folder 2>@1} output]
+    regsub {\n?child process exited abnormally$} $output {} output
+    set fid [open [file join $folder command.log] w]
+    puts $fid $output
+    close $fid
+    set name [dict get $corner name]
+    if {$status} {
+        set last [lindex [split [string trim $output] \n] end]
+        error "[shown $script] failed at $name: $last (see [file join $folder command.log])"
+    }
+    return [dict create deck [shown $script] corner $name figures [figures $output]]
 }
 
 proc ::casmire::bench::figure {result name} {

@@ -5,14 +5,13 @@ This table records the faults found in Casmire architecture, the plan of the
 project. Each row gives the case that fails, its severity, the fix that the
 plan now carries, and the test or run that covers it.
 
-Two parts of the project are built so far. The input array tia_pair has
-its schematic and layout, DRC and LVS by the ``signoff`` command, and the
-project's guard-ring check (layout/check_guard.tcl). The device tables are
-built by ``make tables`` and read by casmire/table.tcl, with the tests of
-tests/table.test and the benchmark ``make bench``. Findings 3, 6 and 13 are
-covered in part by the tables. Where the covering test or run does not
-exist, the row says so and names the row of signoff/pending under which it
-stays open.
+The input array tia_pair has its schematic and layout, DRC and LVS by the
+``signoff`` command, and the project's guard-ring check
+(layout/check_guard.tcl). The device tables are built by ``make tables``
+and read by casmire/table.tcl. The TIA is sized by ``bin/casmire size tia``
+and simulated at the five locked corners by ``make benches``. Where the
+covering test or run does not exist, the row says so and names the row of
+signoff/pending under which it stays open.
 
 Findings of the first review
 ----------------------------
@@ -55,14 +54,16 @@ Findings of the first review
        VCM rises to about 0.62 VDD, the input L is 0.18 um or more, and the
        tool keeps every device 50 mV above saturation at every locked
        corner.
-     - In part. tests/tia_op.test runs the operating point of the TIA
-       schematic at ss_cold_low with VCM at 0.62 VDD and holds every device
-       50 mV or more above saturation, except the start-up detector and the
-       triode level shift of the cascode bias. The hot corners are short:
-       the PMOS cascodes are 36 mV below saturation at ss_hot_low and 17 mV
-       above it at ff_hot_high (run of 2026-12-20). The sizing test and the
-       crossing study are not built yet (casmire:sizing:tia,
-       casmire:crossings:tia).
+     - In part. ``bin/casmire size tia`` computes every device's VDS less
+       the model's vdss (a column of the tables) at each locked corner and
+       keeps 50 mV. VCM now comes from a replica of the input half over
+       Rv, not from a fraction of VDD (doc/tia.md). ``make op`` holds the
+       sized schematic to the same margins at the five corners. Two
+       exceptions stand, both named in casmire:sizing:tia: the cascodes of
+       the mirror diodes (Mcb1, Mcb2) leave saturation at ff_hot_high, and
+       diode-connected devices are held only above their saturation
+       voltage. The crossing study is not built yet
+       (casmire:crossings:tia).
    * - 3
      - The tables ended at VSB = 0.4 V, but the input pair's source sits at
        0.43 to 0.53 V at ff_hot_high, so every candidate was refused there.
@@ -70,11 +71,11 @@ Findings of the first review
      - VSB runs from 0 to 0.8 V in 0.1 V steps (about 615,000 points a
        table, 3 minutes on two cores). A lookup off the grid ends the run
        and names the device, the corner and the coordinate.
-     - In part. The tables reach VSB = 0.8 V, and tests/table.test holds
-       that a coordinate just past each edge of every dimension is refused
-       with the device, corner and coordinate, and that VSB = 0.75 V is
-       accepted. The unit test that sizes the TIA at ff_hot_high is not
-       built yet (casmire:sizing:tia).
+     - The tables reach VSB = 0.8 V, and tests/table.test holds that a
+       coordinate just past each edge of every dimension is refused with
+       the device, corner and coordinate. tests/size.test evaluates the
+       installed sizing at ff_hot_high and holds the input halves' VSB
+       inside the grid.
    * - 4
      - A C2 of 30 pF written as one cap_cmim 141 um square breaks MIM.g,
        which allows 5,625 um2 a device. Drawn as four units against one
@@ -83,9 +84,10 @@ Findings of the first review
      - high
      - The tool writes cap_cmim with m units of at most 75 um square, and
        the layout generator draws exactly m units.
-     - Not built yet. A unit test that a C2 of 30 pF gives m of 4 or more
-       (casmire:sizing:tia), and DRC and LVS of the TIA (casmire:layout:tia).
-       The sign-off of tia_pair contains no capacitor.
+     - In part. tests/passive.test holds that a C2 of 30 pF gives four
+       units of at most 75 um square, and the sizing writes C2 as eight
+       units of 75 um. DRC and LVS of the TIA wait for its layout
+       (casmire:layout:tia).
    * - 5
      - The start-up bench ramped VDD over 100 us but stopped at 50 us, when
        VDD is only 0.54 to 0.66 V, so started was 0 at every corner. A dead
@@ -120,9 +122,12 @@ Findings of the first review
        with that corner's passives. The tool adds the folding and mirror
        poles from the table capacitances, and Co is about 84 pF a side
        (C2 about 42 pF).
-     - Not built yet. The signoff rows phase_margin and zin_ratio at
-       ff_cold_high (tia:spec:phase_margin, tia:spec:zin_ratio), and the
-       predicted phase margin per corner in the study (casmire:study:tia).
+     - In part. The tool predicts the phase margin at every corner with the
+       corner's passives, the mirror and folding-node poles and Cf. At
+       ff_cold_high it predicted 58.7 deg and the loop bench measured
+       60.8 deg (benches/tia/compare.tcl after ``make benches``,
+       2026-12-20). The signoff rows wait for the loop bench in signoff
+       (tia:spec:phase_margin, tia:spec:zin_ratio).
    * - 8
      - At L = 0.13 um the open-loop gain is about 49 dB. The
        2 RF/(1 + A) term then adds 14 ohm and Zin at ss_hot_low reaches
@@ -131,9 +136,12 @@ Findings of the first review
      - The Zin expression keeps the 2 RF/(1 + A) term. The input L is
        0.18 um or more, the gain is 55 dB or more at ss_hot_low, and the Zin
        and gain rows must hold in both gds predictions.
-     - Not built yet. A unit test of the Zin expression against a hand
-       calculation (casmire:sizing:tia), and the signoff rows zin_100k and
-       dc_gain (tia:spec:zin_100k, tia:spec:dc_gain).
+     - In part. tests/size.test holds the Zin expression against the hand
+       calculation 2 (RF + Ro) / (1 + gm Ro). The tool predicts Zin and
+       gain with the table gds and with the NMOS gds for every PMOS, and
+       the sizing meets both: 87.5 and 100.0 ohm at ss_hot_low, where the
+       zin bench measured 85.4 ohm (2026-12-20). The signoff rows wait for
+       the benches in signoff (tia:spec:zin_100k, tia:spec:dc_gain).
    * - 9
      - A C2 of 40 pF needs about 27,000 um2 of MIM in units spaced by MIM.b
        and MIM.c, which is more than the 20,000 um2 of the stretch row before
@@ -150,7 +158,9 @@ Findings of the first review
      - Sizing writes to build/sizing/, ``make sizing-install`` updates
        design/, and [[rebuilt]] compares the committed files with the built
        ones.
-     - Not built yet. The signoff rebuilt entry (casmire:views:tia).
+     - signoff/tia.toml has [[rebuilt]] entries that hold the committed
+       design/tia/sizing.tcl, tia.sch and tia_pair.sch equal to the ones
+       that CI writes into build/sizing/tia.
    * - 11
      - An NMOS input pair cannot feed NMOS 1:K mirrors, so the recycling
        mirrors must be PMOS.
@@ -180,22 +190,20 @@ Findings of the first review
      - medium
      - Goals of 5 s to load a table, 3 GB in all and 10 s for one sizing.
        The search is kept to a few hundred candidates with closed forms.
-     - In part. ``make bench`` prints the build, load and lookup times and
-       the memory of the six tables of one sizing. Its run of 2026-12-20
-       gave 9.9 to 13.2 s a load, which misses the 5 s goal, and 0.61 GB at
-       the peak, which meets the 3 GB goal. The sizing time is not measured
-       yet (casmire:sizing:tia).
+     - In part. ``make tables`` writes a binary form of each table, which
+       loads in 0.4 s; the six tables of a sizing loaded in 2.4 s and held
+       0.36 GB (2026-12-20). The search ranks 144 candidates and took 21 s
+       after loading, which misses the 10 s goal (casmire:sizing:tia).
    * - 14
      - Once C2 is floating, the common-mode loop sees only wiring
        capacitance at the outputs.
      - medium
      - Two small capacitors from the outputs to vss are added to C2 and
        sized by the tool for the common-mode loop.
-     - In part. The schematic places 6.3 pF from each output to vss and
-       0.15 pF across each sense resistor. The probe char/probes/tia_cm_loop.sp
-       gave a common-mode phase margin of 59 to 77 deg at the five locked
-       corners on 2026-12-20. The signoff row cm_phase_margin waits for the
-       loop bench (tia:spec:cm_phase_margin).
+     - In part. C3 and C4 are two 75 um units each (17 pF) and Cs1, Cs2
+       are 15 um square. The common-mode loop is not predicted by the tool
+       and waits for the loop bench (tia:spec:cm_phase_margin); doc/tia.md
+       gives the simulated figures.
 
 The first review also reported, from its own probes, that the table build
 time and the noise at 10 MHz close. It did not put numbers on the buffer's
@@ -552,6 +560,130 @@ three more faults of the plan.
        The probe then gives 59 to 77 deg at the five corners.
      - In part. char/probes/tia_cm_loop.sp; the signoff row waits for the
        loop bench (tia:spec:cm_phase_margin).
+
+Findings of the simulation of the first schematic
+-------------------------------------------------
+
+The provisional schematic was simulated at the five locked corners with
+decks written apart from the project (Casmire design review, section
+Simulation of the first schematic, findings 15 to 25). Each of its findings
+is entered here under the project's next number, with the review's own
+number in brackets. The sized schematic of 2026-12-20 answers most of them;
+its figures are in doc/tia.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18 (15)
+     - Zin at 100 kHz was 131.9 ohm at ss_hot_low. The half circuit gave
+       16.9 mS, 79 % of gm1a + 3 gm2b, because the mirrors gave 2.43
+       instead of 3 and the folding node passed 91 % of its current.
+     - high
+     - The tool solves the core from the tables with every device at its
+       own voltages and carries the mirror and folding-node losses into
+       Gm. Cascodes under the mirror diodes hold their VSD.
+     - benches/tia/compare.tcl: Gm predicted 24.4 mS, measured 24.98 mS,
+       and Zin predicted 87.5 ohm, measured 85.4 ohm at ss_hot_low
+       (2026-12-20). The signoff row waits for the zin bench in signoff
+       (tia:spec:zin_100k).
+   * - 19 (16)
+     - The tail mirror ratio ran from 55.6 to 71.2 over the corners because
+       the tail's VDS followed VCM, a fraction of VDD, so ff_hot_high spent
+       current that ss_hot_low lacked.
+     - high
+     - VCM is the drop of a copy of iref across Rv plus the VGS of a
+       replica of the mirrored input half, so the tails sit near the drop
+       across Rv at every corner and near the reference's own VDS. Each
+       pair of halves has its own tail, so the split no longer follows the
+       drain voltages.
+     - The supply predicted at ff_hot_high is 2.884 mA and the supply bench
+       measured 2.885 mA (2026-12-20), against 2.672 mA at ss_hot_low. The
+       signoff row waits for the supply bench in signoff
+       (tia:spec:supply_current).
+   * - 20 (17)
+     - The phase margin was 43.1 deg at ff_cold_high. C1 added about 1 pF
+       to each half's input on top of 1.1 pF of gates.
+     - high
+     - Ci holds the gates of the sized halves, C1 and the wiring
+       allowance. C1 is 6 um square.
+     - Predicted 58.7 deg, measured 60.8 deg at ff_cold_high (2026-12-20).
+       The signoff row waits for the loop bench in signoff
+       (tia:spec:phase_margin).
+   * - 21 (18)
+     - The noise at 10 MHz was 4.30 nV/rtHz at ss_hot_low. The port noise
+       rises with Zin at 10 MHz, so more C2 for the phase margin raises it.
+     - medium
+     - The tool predicts the noise of the input halves, mirrors, sinks and
+       resistors for every candidate together with the phase margin.
+     - Predicted 3.54, measured 3.43 nV/rtHz at ss_hot_low (2026-12-20).
+       The signoff row waits for the noise bench in signoff
+       (tia:spec:noise_10m).
+   * - 22 (19)
+     - The tables hold one 5 um finger and scale by W, while one 10 um
+       finger carries 5 % more current per um at L = 0.13 um.
+     - medium
+     - The tool writes every MOS in fingers of 5 um.
+     - design/tia/sizing.tcl (every MOS has w a multiple of 5 um over ng).
+       The device-by-device proof waits for ``casmire predict``
+       (casmire:predict:tia).
+   * - 23 (20)
+     - Even after four changes the phase margin stayed under 55 deg at four
+       corners, because Gm at ff_cold_high is 1.6 times that at ss_hot_low
+       and C2 buys margin only by raising the noise.
+     - high
+     - A feedback capacitor Cf across each RF, in the tool's feedback factor
+       and feedback impedance. The sizing chose 75 um square units.
+     - The loop bench breaks RF and Cf together and measured 59.8 to
+       66.3 deg at the five corners (2026-12-20). tests/loop.test covers a
+       Cf left unbroken.
+   * - 24 (21)
+     - With Cf, Zin at ss_hot_low was still 108.9 ohm, because ss_hot_low
+       drew 2.34 mA and ff_hot_high 2.94 mA.
+     - high
+     - As 19, and the sizing spends the current that the narrower spread
+       frees on the input halves (1600 and 800 um).
+     - As 18 and 19.
+   * - 25 (22)
+     - No sizing of the buffer's floating class-AB control fits 0.95 V at
+       ss_cold_low with the floating PMOS's well on vdd.
+     - high
+     - The floating PMOS gets its own well tied to its source.
+     - Not built yet (casmire:sizing:buffer).
+   * - 26 (23)
+     - The output common-mode window was narrow (0.566 to 0.642 V at
+       ss_hot_low), and a VCM at a fixed fraction of VDD put the tail or
+       the NMOS stack into triode at some corner.
+     - high
+     - The tool solves every device's margin at every corner for each
+       candidate and chooses the drop across Rv among its search values.
+       vbnc is referred to the same node vr through the replica cascode
+       Mbn, so the sinks' VDS follows VCM.
+     - ``make op`` at the five corners (doc/tia.md), with the exceptions of
+       casmire:sizing:tia.
+   * - 27 (24)
+     - With unequal halves each sink carries K I1b - I1a, a small difference
+       of large currents, and the output sat up to 94 mV from VCM.
+     - high
+     - The tool solves the output common mode from the loop's own currents,
+       and sizes the loop's diode Md at the sinks' density for half the
+       loop's tail, so the pair sits balanced. A fixed part of each sink was
+       tried and dropped, because it left a zero-current state that the
+       start-up path did not leave (doc/tia.md).
+     - The predicted output common mode lies within 16 mV of VCM at every
+       corner (design/tia/sizing.tcl). The startup bench waits
+       (tia:spec:starts).
+   * - 28 (25)
+     - Cf was in neither the budget nor the model, and |Zin| with and
+       without it differs by up to 7.2 dB near 50 MHz.
+     - high
+     - Cf is in the tool's feedback factor, feedback impedance and Zin.
+     - The Verilog-A model is not written yet (tia:spec:model_zin).
 
 Running the probes
 ------------------

@@ -21,6 +21,9 @@ proc ::layout::erase_rect {type x1 y1 x2 y2} {
 
 # square cut centred on a point; magic grows the metals of a contact type itself
 proc ::layout::via {type x y {size 0.2}} {
+    # a centre off the grid would round the two edges apart and leave a cut too small for CIF
+    set x [snap $x]
+    set y [snap $y]
     set half [expr {$size / 2.0}]
     rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
@@ -32,6 +35,57 @@ proc ::layout::label_port {name type x1 y1 x2 y2 index} {
     port make $index
     port $name class inout
     select clear
+}
+
+# sizing file
+
+# The sizing tool writes Tcl, so the file is evaluated in a safe interpreter
+# with a command limit. A file that reaches for the disk or never ends stops
+# with an error instead of running in the layout tool.
+proc ::layout::read_sizes {path {limit 100000}} {
+    if {![file isfile $path]} { error "sizing file $path does not exist" }
+    set fid [open $path]
+    set text [read $fid]
+    close $fid
+
+    set child [interp create -safe]
+    interp limit $child command -value [expr {[$child eval {info cmdcount}] + $limit}]
+    set status [catch {
+        $child eval $text
+        if {![$child eval {info exists sizes}]} { error "no variable sizes" }
+        $child eval {set sizes}
+    } result]
+    interp delete $child
+    if {$status} { error "sizing file $path: $result" }
+    if {[catch {dict size $result}]} { error "sizing file $path: sizes is not a dict of instance names" }
+    return $result
+}
+
+# w and l in um, ng and m as counts, and the finger width w/ng
+proc ::layout::mos_size {sizes name path} {
+    if {![dict exists $sizes $name]} { error "sizing file $path has no size for $name" }
+    set entry [dict get $sizes $name]
+    if {[catch {dict size $entry}]} { error "size of $name in $path is not a dict: $entry" }
+    set size [dict create]
+    foreach key {cell type w l ng m} {
+        if {![dict exists $entry $key]} { error "size of $name in $path has no $key" }
+        dict set size $key [dict get $entry $key]
+    }
+    foreach key {w l} {
+        set value [dict get $size $key]
+        if {![string is double -strict $value] || !($value > 0.0) || $value > 1e6} {
+            error "size of $name in $path: $key '$value' is not a positive number of um"
+        }
+    }
+    foreach key {ng m} {
+        set value [dict get $size $key]
+        if {![regexp {^[0-9]+$} $value] || [scan $value %d] < 1} {
+            error "size of $name in $path: $key '$value' is not a count of 1 or more"
+        }
+        dict set size $key [scan $value %d]
+    }
+    dict set size finger [expr {double([dict get $size w]) / [dict get $size ng]}]
+    return $size
 }
 
 # device geometry
@@ -202,14 +256,15 @@ proc ::layout::guard_ring {x1 y1 x2 y2 diff_width metal_width {contact 0.16}} {
 # common-centroid array
 
 # Rows are lists of device names, bottom row first, with "dummy" at the row
-# ends. Every named device is one unit of the same kit cell in each row it
-# appears in. All units of a row share horizontal Metal3 tracks over the
-# diffusion (the common source on the even strips, one track for each
-# drain on the odd strips), and the gates reach a Metal3 bus over the top
-# strap (first gate net) or the bottom strap (second gate net). Metal4
+# ends. A named device is one unit of its own kit cell (units names its
+# parameters) in each row it appears in, and every unit must have the same
+# finger width and length. All units of a row share horizontal Metal3 tracks
+# over the diffusion (one for each source net on the even strips, one for
+# each drain on the odd strips), and the gates reach a Metal3 bus over the
+# top strap (first gate net) or the bottom strap (second gate net). Metal4
 # columns on both sides join the rows.
 proc ::layout::common_centroid {rows nets options} {
-    set unit_params [dict get $options unit]
+    set unit_params [dict get $options units]
     set dummy_params [dict get $options dummy]
     set gap [dict get $options gap]
     set row_gap [dict get $options row_gap]
@@ -217,19 +272,20 @@ proc ::layout::common_centroid {rows nets options} {
     set track_space [dict get $options track_space]
     set column_width [dict get $options column_width]
     set column_space [dict get $options column_space]
-    set source [dict get $options source]
     set source_width [dict get $options source_width]
     set gate_nets [dict get $options gate_nets]
 
+    set source_nets {}
     set drain_nets {}
     dict for {device pins} $nets {
+        if {[dict get $pins source] ni $source_nets} { lappend source_nets [dict get $pins source] }
         if {[dict get $pins drain] ni $drain_nets} { lappend drain_nets [dict get $pins drain] }
     }
-    set track_nets [list $source {*}$drain_nets]
+    set track_nets [list {*}$source_nets {*}$drain_nets]
     set join_nets [list {*}$gate_nets {*}$track_nets]
     set width_of [dict create]
     foreach net $join_nets { dict set width_of $net $column_width }
-    dict set width_of $source $source_width
+    foreach net $source_nets { dict set width_of $net $source_width }
     set margin $column_space
     foreach net $join_nets { set margin [expr {$margin + [dict get $width_of $net] + $column_space}] }
 
@@ -248,7 +304,8 @@ proc ::layout::common_centroid {rows nets options} {
                 set info [place_device dummy_${row_index}_$count sg13_lv_nmos $dummy_params $x $y]
             } else {
                 if {![dict exists $nets $device]} { error "device $device has no nets" }
-                set info [place_device ${device}_$row_index sg13_lv_nmos $unit_params $x $y]
+                if {![dict exists $unit_params $device]} { error "device $device has no unit parameters" }
+                set info [place_device ${device}_$row_index sg13_lv_nmos [dict get $unit_params $device] $x $y]
             }
             dict set info role $device
             lappend row_devices $info
@@ -269,31 +326,47 @@ proc ::layout::common_centroid {rows nets options} {
     foreach row_devices $placed {
         set unit ""
         foreach info $row_devices {
-            if {[dict get $info role] ne "dummy"} { set unit $info; break }
+            if {[dict get $info role] eq "dummy"} continue
+            if {$unit eq ""} { set unit $info; continue }
+            # straight tracks and buses need every unit at the height of the first
+            set first [dict get $unit diff]
+            set other [dict get $info diff]
+            foreach key {top_strap bottom_strap} {
+                lappend first {*}[lmap index {1 3} {lindex [dict get $unit $key] $index}]
+                lappend other {*}[lmap index {1 3} {lindex [dict get $info $key] $index}]
+            }
+            foreach a $first b $other {
+                if {abs($a - $b) > 0.001} {
+                    error "units [dict get $unit name] and [dict get $info name] differ in height"
+                }
+            }
         }
         if {$unit eq ""} { error "a row holds dummies only" }
         lassign [lindex [dict get $unit strips] 0] sx1 strip_bottom sx2 strip_top
         # narrow fingers shrink the tracks towards the Metal3 minimums (M3.a, M3.e)
         set count [llength $track_nets]
+        set sources [llength $source_nets]
+        set drains [expr {$count - $sources}]
         set room [expr {$strip_top - $strip_bottom - 0.1}]
-        set needed [expr {($count - 1) * ($track_width + $track_space) + $source_width}]
+        set needed [expr {$sources * $source_width + $drains * $track_width + ($count - 1) * $track_space}]
         if {$needed > $room} {
+            # a source track takes two shares of what is left after the spaces
             set track_space 0.24
-            set share [expr {($room - ($count - 1) * $track_space) / ($count + 1)}]
+            set share [expr {($room - ($count - 1) * $track_space) / ($count + $sources)}]
             set track_width [expr {max(0.2, floor($share / 0.005) * 0.005)}]
-            set source_width [expr {$room - ($count - 1) * ($track_width + $track_space)}]
-            if {$source_width < 0.2} { set source_width 0.2 }
-            set needed [expr {($count - 1) * ($track_width + $track_space) + $source_width}]
+            set source_width [expr {($room - ($count - 1) * $track_space - $drains * $track_width) / $sources}]
+            set source_width [expr {max(0.2, floor($source_width / 0.005) * 0.005)}]
+            set needed [expr {$sources * $source_width + $drains * $track_width + ($count - 1) * $track_space}]
         }
         if {$needed > $room + 1e-9} {
             error [format "fingers too narrow for %d tracks: %.2f um of strip, %.2f um needed" \
                 $count $room $needed]
         }
-        set track_y [expr {($strip_top + $strip_bottom - $needed) / 2.0}]
+        set track_y [snap [expr {($strip_top + $strip_bottom - $needed) / 2.0}]]
         set center_of [dict create]
         foreach net $track_nets {
             set y1 $track_y
-            set y2 [expr {$track_y + ($net eq $source ? $source_width : $track_width)}]
+            set y2 [expr {$track_y + ($net in $source_nets ? $source_width : $track_width)}]
             rect metal3 $left_edge $y1 $right_edge $y2
             lappend lines [list $net [expr {($y1 + $y2) / 2.0}] [expr {$y2 - $y1}]]
             dict set center_of $net [expr {($y1 + $y2) / 2.0}]
@@ -319,7 +392,7 @@ proc ::layout::common_centroid {rows nets options} {
                 lassign $strip x1 y1 x2 y2
                 set middle [expr {($x1 + $x2) / 2.0}]
                 if {$index % 2 == 0} {
-                    via via2 $middle [dict get $center_of $source]
+                    via via2 $middle [dict get $center_of [dict get $pins source]]
                 } else {
                     via via2 $middle [dict get $center_of [dict get $pins drain]]
                 }

@@ -1,41 +1,75 @@
-source [file join [file dirname [file normalize [info script]]] lib.tcl]
+set pair_root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $pair_root layout lib.tcl]
+if {![info exists ::pair_sizing]} { set ::pair_sizing [file join $pair_root design tia sizing.tcl] }
+
+# The direct halves (M1a, M2a) and the mirrored halves (M1b, M2b) may differ
+# in finger count, but the array needs one length and one finger width.
+proc pair_sizes {path rows} {
+    set sizes [layout::read_sizes $path]
+    foreach name {M1a M1b M2a M2b} {
+        set size($name) [layout::mos_size $sizes $name $path]
+        foreach {key wanted} {cell tia_pair type sg13_lv_nmos m 1} {
+            if {[dict get $size($name) $key] ne $wanted} {
+                error "$name in $path has $key [dict get $size($name) $key], the array draws $key $wanted"
+            }
+        }
+    }
+
+    foreach {first second} {M1a M2a M1b M2b} {
+        foreach key {w l ng} {
+            if {abs([dict get $size($first) $key] - [dict get $size($second) $key]) > 1e-9} {
+                error "$first and $second must be equal: $key [dict get $size($first) $key] and [dict get $size($second) $key]"
+            }
+        }
+    }
+    foreach {key what} {l length finger "finger width"} {
+        set direct [dict get $size(M1a) $key]
+        set mirrored [dict get $size(M1b) $key]
+        if {abs($direct - $mirrored) > 1e-9} {
+            error [format "M1a and M1b must have one %s: %.6g and %.6g um" $what $direct $mirrored]
+        }
+    }
+
+    foreach name {M1a M1b} {
+        set fingers [dict get $size($name) ng]
+        if {$fingers % $rows} { error "$name fingers ($fingers) must split evenly over $rows rows" }
+    }
+    set finger_width [dict get $size(M1a) finger]
+    if {$finger_width < 1.0 - 1e-9 || abs($finger_width * 100 - round($finger_width * 100)) > 1e-6} {
+        error "finger width [format %.6g $finger_width] um must be 1 um or more and a multiple of 10 nm"
+    }
+    return [dict create length [dict get $size(M1a) l] finger_width [format %.2f $finger_width] \
+        direct_fingers [dict get $size(M1a) ng] mirrored_fingers [dict get $size(M1b) ng]]
+}
 
 proc build_pair {} {
-    # provisional size of each half until the sizing tool writes it
-    set size [dict create half_width 320 length 0.26 fingers 64]
-    if {[info exists ::pair_size]} { set size [dict merge $size $::pair_size] }
-    dict with size {}
     set rows 2
+    set size [pair_sizes $::pair_sizing $rows]
+    dict with size {}
 
     set ring_diff_width 0.40
     set ring_metal_width 0.30
     set ring_clearance 0.80
-
-    set units_per_half $rows
-    if {$fingers % $units_per_half} { error "fingers ($fingers) must split evenly over $rows rows" }
-    set unit_fingers [expr {$fingers / $units_per_half}]
-    set finger_width [expr {double($half_width) / $fingers}]
-    if {$finger_width < 1.0 || abs($finger_width * 100 - round($finger_width * 100)) > 1e-6} {
-        error "finger width $finger_width um must be 1 um or more and a multiple of 10 nm"
-    }
 
     drc off
     cellname create tia_pair
     load tia_pair
     snap internal
 
-    set unit [list w $finger_width l $length nf $unit_fingers conn_gates 1 guard 0]
+    set direct [list w $finger_width l $length nf [expr {$direct_fingers / $rows}] conn_gates 1 guard 0]
+    set mirrored [list w $finger_width l $length nf [expr {$mirrored_fingers / $rows}] conn_gates 1 guard 0]
+    set units [dict create M1a $direct M2a $direct M1b $mirrored M2b $mirrored]
     set dummy [list w $finger_width l $length nf 2 conn_gates 1 guard 0]
     set nets [dict create \
-        M1a {gate inp drain d1a} M1b {gate inp drain d1b} \
-        M2a {gate inn drain d2a} M2b {gate inn drain d2b}]
+        M1a {gate inp drain d1a source taila} M1b {gate inp drain d1b source tailb} \
+        M2a {gate inn drain d2a source taila} M2b {gate inn drain d2b source tailb}]
     set pattern {
         {dummy M1a M1b M2a M2b dummy}
         {dummy M2b M2a M1b M1a dummy}
     }
-    set options [dict create unit $unit dummy $dummy gap 0.6 row_gap 1.2 \
+    set options [dict create units $units dummy $dummy gap 0.6 row_gap 1.2 \
         track_width 0.5 track_space 0.3 column_width 0.5 column_space 0.4 \
-        source tail source_width 1.0 gate_nets {inp inn}]
+        source_width 1.0 gate_nets {inp inn}]
     set array [layout::common_centroid $pattern $nets $options]
 
     # common centroid
@@ -71,7 +105,7 @@ proc build_pair {} {
 
     # ports
     set index 1
-    foreach net {inp inn tail d1a d1b d2a d2b} {
+    foreach net {inp inn taila tailb d1a d1b d2a d2b} {
         layout::label_port $net metal4 {*}[lindex [dict get [dict get $array columns] $net] 0] $index
         incr index
     }
@@ -79,10 +113,10 @@ proc build_pair {} {
     layout::label_port vss metal1 $rx1 $ry1 $rx2 [expr {$ry1 + $ring_metal_width}] $index
 
     select top cell
-    puts [format "tia_pair: %.2f x %.2f um, %d fingers of %.2f um at L = %.2f um a half" \
+    puts [format "tia_pair: %.2f x %.2f um, %d and %d fingers of %.2f um at L = %.2f um" \
         [expr {[lindex [box values] 2] - [lindex [box values] 0]}] \
         [expr {[lindex [box values] 3] - [lindex [box values] 1]}] \
-        $fingers $finger_width $length]
+        $direct_fingers $mirrored_fingers $finger_width $length]
     save tia_pair
     gds write tia_pair
 }

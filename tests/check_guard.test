@@ -372,11 +372,11 @@ test guard-7.2 {a metal1 bar from a dummy to M1a in the generated tia_pair fails
     set verdict [last_line $output]
     if {![regexp {carries labels other than vss: ([^;]*)$} $verdict -> named]} { return $verdict }
     set named [split [string map {", " " "} $named]]
-    list $status [expr {"M1a_0.D0" in $named}] [expr {"tail" in $named}] \
+    list $status [expr {"M1a_0.D0" in $named}] [expr {"taila" in $named}] [expr {"tailb" in $named}] \
         [lsearch -all -inline -glob $named dummy_*] [expr {"vss" in $named}]
 } -cleanup {
     file delete -force $folder
-} -result {1 1 1 {} 0}
+} -result {1 1 1 0 {} 0}
 
 # The cut is 0.2 um wide over the middle of the widest metal1 between the
 # array and the top side, so the metal inside the ring lies right below it.

@@ -23,63 +23,6 @@ proc writeText {path text} {
     close $channel
 }
 
-# a new size for every attribute of every kit device, each unlike today's
-set tiaSizes {
-    M3a {w 210 l 0.52 ng 42 m 4}
-    M3b {w 210 l 0.52 ng 42 m 2}
-    M4b {w 210 l 0.52 ng 42 m 2}
-    M4a {w 210 l 0.52 ng 42 m 4}
-    Mc1 {w 840 l 0.26 ng 168 m 2}
-    Mn1 {w 176 l 0.4 ng 32 m 2}
-    Mk1 {w 4.5 l 0.6 ng 3 m 20}
-    Mc2 {w 840 l 0.26 ng 168 m 2}
-    Mn2 {w 176 l 0.4 ng 32 m 2}
-    Mk2 {w 4.5 l 0.6 ng 3 m 20}
-    Mr {w 9 l 1.2 ng 2 m 2}
-    Mt {w 9 l 1.2 ng 2 m 60}
-    Mq1 {w 3.3 l 0.45 ng 3 m 2}
-    Mq2 {w 25 l 0.3 ng 5 m 2}
-    Mb1 {w 9 l 1.2 ng 2 m 3}
-    Mpd {w 18 l 0.6 ng 2 m 2}
-    Mb2 {w 9 l 1.2 ng 2 m 3}
-    Mps {w 18 l 0.6 ng 2 m 2}
-    Mbn {w 2.02 l 2 ng 2 m 2}
-    Mlm {w 12 l 0.7 ng 3 m 2}
-    Md {w 5 l 0.55 ng 2 m 3}
-    Mla {w 12 l 0.7 ng 3 m 2}
-    Ma {w 24 l 0.45 ng 2 m 2}
-    Mb {w 24 l 0.45 ng 2 m 2}
-    Mct {w 9 l 1.2 ng 2 m 5}
-    Mlb {w 12 l 0.7 ng 3 m 2}
-    Rs1 {w 0.6 l 52.5 b 4 m 2}
-    Rs2 {w 0.6 l 52.5 b 4 m 2}
-    Rt {w 0.6 l 40.25 b 2 m 2}
-    Rb {w 0.6 l 66.75 b 2 m 2}
-    Mpu {w 2.4 l 1.1 ng 2 m 2}
-    Msd {w 2.4 l 0.6 ng 2 m 2}
-    Msu1 {w 6 l 0.3 ng 2 m 2}
-    Msu2 {w 6 l 0.3 ng 2 m 2}
-    RF1 {w 2.5 l 12.4 b 1 m 2}
-    RF2 {w 2.5 l 12.4 b 1 m 2}
-    C1 {w 20.5 l 20.5 m 2}
-    C2 {w 74.5 l 74.5 m 6}
-    C3 {w 70 l 70 m 2}
-    C4 {w 70 l 70 m 2}
-    Cf1 {w 12.25 l 12.25 m 2}
-    Cf2 {w 12.25 l 12.25 m 2}
-}
-
-set pairSizes {
-    M1a {w 840 l 0.3 ng 168 m 2}
-    M1b {w 840 l 0.3 ng 168 m 2}
-    M2a {w 840 l 0.3 ng 168 m 2}
-    M2b {w 840 l 0.3 ng 168 m 2}
-    MD1 {w 13.2 l 0.3 ng 3 m 2}
-    MD2 {w 13.2 l 0.3 ng 3 m 2}
-    MD3 {w 13.2 l 0.3 ng 3 m 2}
-    MD4 {w 13.2 l 0.3 ng 3 m 2}
-}
-
 # every line that differs, as {number old new}; the line counts must agree
 proc changedLines {old new} {
     set oldLines [split $old \n]
@@ -152,27 +95,136 @@ proc sizeDifferences {expected found} {
     return $result
 }
 
+# kit devices by name, read line by line rather than with the reader under test
+proc kitInstances {text} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp {^C \{([^\}]*)\} .*\{name=([^\s\}]+)} $line -> symbol name]} {
+            set device [file rootname [file tail $symbol]]
+            if {$device in {sg13_lv_nmos sg13_lv_pmos rppd cap_cmim}} {
+                dict set result $name $device
+            }
+        }
+    }
+    return $result
+}
+
+# today's size lines of every kit device, in um and as counts
+proc lineSizes {text} {
+    set kinds [kitInstances $text]
+    set result {}
+    set name ""
+    foreach line [split $text \n] {
+        if {[regexp {^C \{[^\}]*\} .*\{name=([^\s\}]+)} $line -> found]} {
+            set name [expr {[dict exists $kinds $found] ? $found : ""}]
+            continue
+        }
+        if {[string index $line 0] eq "\}"} {
+            set name ""
+            continue
+        }
+        if {$name ne "" && [regexp {^(w|l|ng|m|b)=(.*)$} $line -> attribute value]} {
+            if {$attribute in {w l}} {
+                if {[regexp {^(.*)n$} $value -> number]} {
+                    set value [expr {$number / 1000.0}]
+                } elseif {![regexp {^(.*)u$} $value -> value]} {
+                    error "$name $attribute=$value is neither in um nor in nm"
+                }
+            }
+            dict set result $name $attribute $value
+        }
+    }
+    return $result
+}
+
+# a number as plain decimal text, to 1 pm
+proc decimal {value} {
+    set text [string trimright [format %.6f $value] 0]
+    return [string trimright $text .]
+}
+
+# A new size for every attribute of every kit device, each unlike today's and
+# within the writer's rules: MOS fingers keep their width, and a cap_cmim side
+# is halved so that it stays at 75 um or less.
+proc newSizes {text} {
+    set kinds [kitInstances $text]
+    set result {}
+    dict for {name size} [::casmire::schematic::sizes $text] {
+        dict with size {}
+        switch -- [dict get $kinds $name] {
+            sg13_lv_nmos - sg13_lv_pmos {
+                set new [list w [decimal [expr {$w * 2}]] l [decimal [expr {$l + 0.02}]] ng [expr {$ng * 2}] m [expr {$m + 1}]]
+            }
+            rppd {
+                set new [list w [decimal [expr {$w + 0.1}]] l [decimal [expr {$l + 0.02}]] b [expr {$b + 1}] m [expr {$m + 1}]]
+            }
+            cap_cmim {
+                set new [list w [decimal [expr {$w / 2.0}]] l [decimal [expr {$l / 2.0}]] m [expr {$m + 1}]]
+            }
+        }
+        dict set result $name $new
+        unset -nocomplain w l ng b m
+    }
+    return $result
+}
+
+proc attributeCount {sizes} {
+    set count 0
+    dict for {name values} $sizes { incr count [dict size $values] }
+    return $count
+}
+
 set tiaText [readText $tiaPath]
 set pairText [readText $pairPath]
+set tiaToday [::casmire::schematic::sizes $tiaText $tiaPath]
+set pairToday [::casmire::schematic::sizes $pairText $pairPath]
+set tiaSizes [newSizes $tiaText]
+set pairSizes [newSizes $pairText]
+set tiaKinds [kitInstances $tiaText]
+set pairKinds [kitInstances $pairText]
+
+# one instance of each kind, the first in the file
+proc firstOf {kinds wanted} {
+    dict for {name device} $kinds {
+        if {$device in $wanted} { return $name }
+    }
+    error "no instance of $wanted"
+}
+set mosName [firstOf $tiaKinds {sg13_lv_nmos sg13_lv_pmos}]
+set mosType [dict get $tiaKinds $mosName]
+set rppdName [firstOf $tiaKinds rppd]
+set capName [firstOf $tiaKinds cap_cmim]
+set pairMos [firstOf $pairKinds {sg13_lv_nmos sg13_lv_pmos}]
+set pairType [dict get $pairKinds $pairMos]
+set otherMos [firstOf [dict remove $tiaKinds $mosName] {sg13_lv_nmos sg13_lv_pmos}]
 
 test schematic_write-1.1 {every kit device of tia.sch is sized, so the sizes list is complete} -body {
-    lsort [dict keys [::casmire::schematic::sizes $tiaText $tiaPath]]
-} -result [lsort [dict keys $tiaSizes]]
+    expr {[lsort [dict keys $tiaToday]] eq [lsort [dict keys $tiaKinds]] && [dict size $tiaKinds] > 0}
+} -result 1
 
 test schematic_write-1.2 {every kit device of tia_pair.sch is sized} -body {
-    lsort [dict keys [::casmire::schematic::sizes $pairText $pairPath]]
-} -result [lsort [dict keys $pairSizes]]
+    expr {[lsort [dict keys $pairToday]] eq [lsort [dict keys $pairKinds]] && [dict size $pairKinds] > 0}
+} -result 1
 
-test schematic_write-1.3 {sizes reads tia.sch in um and as counts} -body {
-    set read [::casmire::schematic::sizes $tiaText $tiaPath]
-    list [dict get $read M3a] [dict get $read Rs1] [dict get $read C1]
-} -result {{w 200 l 0.5 ng 40 m 3} {w 0.5 l 48 b 3 m 1} {w 18.3 l 18.3 m 1}}
+test schematic_write-1.3 {sizes reads tia.sch in um and as counts, as its size lines say} -body {
+    list [sizeDifferences [lineSizes $tiaText] $tiaToday] [sizeDifferences [lineSizes $pairText] $pairToday]
+} -result {{} {}}
+
+test schematic_write-1.4 {the new sizes differ from today's in every attribute} -body {
+    set same {}
+    dict for {name values} [dict merge $tiaSizes $pairSizes] {
+        dict for {attribute value} $values {
+            if {$value == [dict get [dict merge $tiaToday $pairToday] $name $attribute]} { lappend same "$name $attribute" }
+        }
+    }
+    set same
+} -result {}
 
 test schematic_write-2.1 {tia.sch: exactly the size lines change, each to the written value} -body {
     set new [::casmire::schematic::rewrite $tiaText $tiaSizes $tiaPath]
     set changed [changedLines $tiaText $new]
-    list [llength $changed] [expr {$changed eq [expectedLines $tiaText $tiaSizes]}]
-} -result {162 1}
+    list [expr {[llength $changed] == [attributeCount $tiaSizes]}] [expr {$changed eq [expectedLines $tiaText $tiaSizes]}]
+} -result {1 1}
 
 test schematic_write-2.2 {tia.sch: with the size values cleared, old and new text are equal} -body {
     set new [::casmire::schematic::rewrite $tiaText $tiaSizes $tiaPath]
@@ -187,8 +239,8 @@ test schematic_write-2.3 {tia.sch: reading the new text back gives what was writ
 test schematic_write-2.4 {tia_pair.sch: exactly the size lines change, each to the written value} -body {
     set new [::casmire::schematic::rewrite $pairText $pairSizes $pairPath]
     set changed [changedLines $pairText $new]
-    list [llength $changed] [expr {$changed eq [expectedLines $pairText $pairSizes]}]
-} -result {32 1}
+    list [expr {[llength $changed] == [attributeCount $pairSizes]}] [expr {$changed eq [expectedLines $pairText $pairSizes]}]
+} -result {1 1}
 
 test schematic_write-2.5 {tia_pair.sch: with the size values cleared, old and new text are equal} -body {
     set new [::casmire::schematic::rewrite $pairText $pairSizes $pairPath]
@@ -201,9 +253,11 @@ test schematic_write-2.6 {tia_pair.sch: reading the new text back gives what was
 } -result {}
 
 test schematic_write-2.7 {a line that sizes only one device changes only that line} -body {
-    set new [::casmire::schematic::rewrite $tiaText {RF1 {l 12.4}} $tiaPath]
-    lmap change [changedLines $tiaText $new] {lrange $change 1 2}
-} -result {{l=10u l=12.4u}}
+    set length [decimal [expr {[dict get $tiaToday $rppdName l] + 2.4}]]
+    set new [::casmire::schematic::rewrite $tiaText [list $rppdName [list l $length]] $tiaPath]
+    set changed [changedLines $tiaText $new]
+    list [llength $changed] [string match l=* [lindex $changed 0 1]] [expr {[lindex $changed 0 2] eq "l=${length}u"}]
+} -result {1 1 1}
 
 test schematic_write-3.1 {tia.sch rewritten with today's values is byte-identical} -body {
     string equal [::casmire::schematic::rewrite $tiaText [::casmire::schematic::sizes $tiaText $tiaPath] $tiaPath] $tiaText
@@ -214,7 +268,14 @@ test schematic_write-3.2 {tia_pair.sch rewritten with today's values is byte-ide
 } -result 1
 
 test schematic_write-3.3 {today's values in another spelling keep today's text} -body {
-    set same {M3a {w 200.0 l 0.50 ng 040 m +3} Rs1 {w 5e-1 l 48.000 b 3 m 1} C2 {w 75.0 l 7.5e1 m 5}}
+    set mos [dict get $tiaToday $mosName]
+    set rppd [dict get $tiaToday $rppdName]
+    set cap [dict get $tiaToday $capName]
+    set same [list \
+        $mosName [list w [format %e [dict get $mos w]] l [format %.6f [dict get $mos l]] \
+            ng 0[dict get $mos ng] m +[dict get $mos m]] \
+        $rppdName [list w [format %.4e [dict get $rppd w]] l +[format %.7f [dict get $rppd l]] b [dict get $rppd b] m 0[dict get $rppd m]] \
+        $capName [list w [format %.8f [dict get $cap w]] l [format %e [dict get $cap l]] m [dict get $cap m]]]
     string equal [::casmire::schematic::rewrite $tiaText $same $tiaPath] $tiaText
 } -result 1
 
@@ -238,63 +299,77 @@ test schematic_write-4.2 {a value in nm is read back in um} -body {
 } -result {w 4 l 0.26 ng 1 m 1}
 
 test schematic_write-4.3 {numbers are written plain, without exponent or trailing zeros} -body {
-    set new [::casmire::schematic::rewrite $tiaText {M3a {w 8.4e2 l 0.260 ng 168} C1 {w 1.50e1}} $tiaPath]
-    lmap change [changedLines $tiaText $new] {lindex $change 2}
-} -result {l=0.26u w=840u ng=168 w=15u}
+    set mos [dict get $tiaToday $mosName]
+    set width [expr {[dict get $mos w] * 2}]
+    set length [expr {[dict get $mos l] + 0.02}]
+    set fingers [expr {[dict get $mos ng] * 2}]
+    set side [expr {[dict get $tiaToday $capName w] / 2.0}]
+    set new [::casmire::schematic::rewrite $tiaText [list \
+        $mosName [list w [format %e $width] l [format %.6f $length] ng 0$fingers] \
+        $capName [list w [format %.3e $side]]] $tiaPath]
+    expr {[lsort [lmap change [changedLines $tiaText $new] {lindex $change 2}]] eq
+        [lsort [list w=[decimal $width]u l=[decimal $length]u ng=$fingers w=[decimal $side]u]]}
+} -result 1
 
 # finger width
 test schematic_write-5.1 {a finger of 0.99 um is refused with the instance and path} -body {
-    ::casmire::schematic::rewrite $tiaText {M3a {w 39.6 ng 40}} $tiaPath
-} -returnCodes error -match glob -result "$tiaPath:*: instance M3a: finger width 0.99 um is under 1 um"
+    ::casmire::schematic::rewrite $tiaText [list $mosName {w 39.6 ng 40}] $tiaPath
+} -returnCodes error -match glob -result "$tiaPath:*: instance $mosName: finger width 0.99 um is under 1 um"
 
 test schematic_write-5.2 {a finger of 1.00 um is written} -body {
-    set new [::casmire::schematic::rewrite $tiaText {M3a {w 40.00 ng 40}} $tiaPath]
-    dict get [::casmire::schematic::sizes $new $tiaPath] M3a
-} -result {w 40 l 0.5 ng 40 m 3}
+    set new [::casmire::schematic::rewrite $tiaText [list $mosName {w 40.00 ng 40}] $tiaPath]
+    sizeDifferences [list $mosName [dict replace [dict get $tiaToday $mosName] w 40 ng 40]] \
+        [dict filter [::casmire::schematic::sizes $new $tiaPath] key $mosName]
+} -result {}
 
 test schematic_write-5.3 {a finger of 1.005 um is refused as off the 10 nm grid} -body {
-    ::casmire::schematic::rewrite $tiaText {M3a {w 40.2 ng 40}} $tiaPath
-} -returnCodes error -match glob -result "$tiaPath:*: instance M3a: finger width 1.005 um is not a multiple of 10 nm"
+    ::casmire::schematic::rewrite $tiaText [list $mosName {w 40.2 ng 40}] $tiaPath
+} -returnCodes error -match glob -result "$tiaPath:*: instance $mosName: finger width 1.005 um is not a multiple of 10 nm"
 
 test schematic_write-5.4 {a finger of 1.01 um is written} -body {
-    set new [::casmire::schematic::rewrite $tiaText {M3a {w 40.4 ng 40}} $tiaPath]
-    dict get [::casmire::schematic::sizes $new $tiaPath] M3a
-} -result {w 40.4 l 0.5 ng 40 m 3}
+    set new [::casmire::schematic::rewrite $tiaText [list $mosName {w 40.4 ng 40}] $tiaPath]
+    sizeDifferences [list $mosName [dict replace [dict get $tiaToday $mosName] w 40.4 ng 40]] \
+        [dict filter [::casmire::schematic::sizes $new $tiaPath] key $mosName]
+} -result {}
 
 test schematic_write-5.5 {more fingers under today's width is refused by the same rule} -body {
-    ::casmire::schematic::rewrite $tiaText {M3a {ng 201}} $tiaPath
-} -returnCodes error -match glob -result "$tiaPath:*: instance M3a: finger width 0.995025 um is under 1 um"
+    set fingers [expr {int(floor([dict get $tiaToday $mosName w])) + 1}]
+    ::casmire::schematic::rewrite $tiaText [list $mosName [list ng $fingers]] $tiaPath
+} -returnCodes error -match glob -result "$tiaPath:*: instance $mosName: finger width 0.9* um is under 1 um"
 
 test schematic_write-5.6 {the finger rule holds for the pair too} -body {
-    ::casmire::schematic::rewrite $pairText {M1a {w 63.36 ng 64}} $pairPath
-} -returnCodes error -match glob -result "$pairPath:*: instance M1a: finger width 0.99 um is under 1 um"
+    ::casmire::schematic::rewrite $pairText [list $pairMos {w 63.36 ng 64}] $pairPath
+} -returnCodes error -match glob -result "$pairPath:*: instance $pairMos: finger width 0.99 um is under 1 um"
 
 test schematic_write-5.7 {a new width is checked against today's finger count} -body {
-    ::casmire::schematic::rewrite $tiaText {M3a {w 40.2}} $tiaPath
-} -returnCodes error -match glob -result "$tiaPath:*: instance M3a: finger width 1.005 um is not a multiple of 10 nm"
+    set width [format %.3f [expr {[dict get $tiaToday $mosName ng] * 1.005}]]
+    ::casmire::schematic::rewrite $tiaText [list $mosName [list w $width]] $tiaPath
+} -returnCodes error -match glob -result "$tiaPath:*: instance $mosName: finger width 1.005 um is not a multiple of 10 nm"
 
 test schematic_write-5.8 {a new width alone is written when today's finger count gives a legal finger} -body {
-    set new [::casmire::schematic::rewrite $tiaText {Mc1 {w 290}} $tiaPath]
-    lmap change [changedLines $tiaText $new] {lrange $change 1 2}
-} -result {{w=580u w=290u}}
+    set width [decimal [expr {[dict get $tiaToday $otherMos ng] * 1.45}]]
+    set new [::casmire::schematic::rewrite $tiaText [list $otherMos [list w $width]] $tiaPath]
+    set changed [changedLines $tiaText $new]
+    list [llength $changed] [string match w=* [lindex $changed 0 1]] [expr {[lindex $changed 0 2] eq "w=${width}u"}]
+} -result {1 1 1}
 
 # cap_cmim side
 test schematic_write-6.1 {a cap_cmim width of 75.01 um is refused} -body {
-    ::casmire::schematic::rewrite $tiaText {C3 {w 75.01}} $tiaPath
-} -returnCodes error -match glob -result "$tiaPath:*: instance C3: cap_cmim w 75.01 um is over 75 um"
+    ::casmire::schematic::rewrite $tiaText [list $capName {w 75.01}] $tiaPath
+} -returnCodes error -match glob -result "$tiaPath:*: instance $capName: cap_cmim w 75.01 um is over 75 um"
 
 test schematic_write-6.2 {a cap_cmim length of 75.01 um is refused} -body {
-    ::casmire::schematic::rewrite $tiaText {C3 {l 75.01}} $tiaPath
-} -returnCodes error -match glob -result "$tiaPath:*: instance C3: cap_cmim l 75.01 um is over 75 um"
+    ::casmire::schematic::rewrite $tiaText [list $capName {l 75.01}] $tiaPath
+} -returnCodes error -match glob -result "$tiaPath:*: instance $capName: cap_cmim l 75.01 um is over 75 um"
 
 test schematic_write-6.3 {a cap_cmim of 75 um by 75 um is written} -body {
-    set new [::casmire::schematic::rewrite $tiaText {C3 {w 75 l 75 m 3}} $tiaPath]
-    dict get [::casmire::schematic::sizes $new $tiaPath] C3
+    set new [::casmire::schematic::rewrite $tiaText [list $capName {w 75 l 75 m 3}] $tiaPath]
+    dict get [::casmire::schematic::sizes $new $tiaPath] $capName
 } -result {w 75 l 75 m 3}
 
 # instances
 test schematic_write-7.1 {an instance that is not in the text is refused} -body {
-    ::casmire::schematic::rewrite $tiaText {M3a {m 2} M9 {w 10}} $tiaPath
+    ::casmire::schematic::rewrite $tiaText [list $mosName {m 2} M9 {w 10}] $tiaPath
 } -returnCodes error -result "$tiaPath: no instance named M9"
 
 test schematic_write-7.2 {two instances of one name are refused} -body {
@@ -319,20 +394,20 @@ test schematic_write-7.5 {an instance of a symbol with no size attributes is ref
 
 # attributes
 test schematic_write-8.1 {ng is refused on rppd} -body {
-    ::casmire::schematic::rewrite $tiaText {RF1 {ng 2}} $tiaPath
-} -returnCodes error -match glob -result "$tiaPath:*: instance RF1: ng is not a size attribute of rppd (only w l b m)"
+    ::casmire::schematic::rewrite $tiaText [list $rppdName {ng 2}] $tiaPath
+} -returnCodes error -match glob -result "$tiaPath:*: instance $rppdName: ng is not a size attribute of rppd (only w l b m)"
 
 test schematic_write-8.2 {b is refused on a MOS device} -body {
-    ::casmire::schematic::rewrite $tiaText {M3a {b 1}} $tiaPath
-} -returnCodes error -match glob -result "$tiaPath:*: instance M3a: b is not a size attribute of sg13_lv_pmos (only w l ng m)"
+    ::casmire::schematic::rewrite $tiaText [list $mosName {b 1}] $tiaPath
+} -returnCodes error -match glob -result "$tiaPath:*: instance $mosName: b is not a size attribute of $mosType (only w l ng m)"
 
 test schematic_write-8.3 {ng is refused on cap_cmim} -body {
-    ::casmire::schematic::rewrite $tiaText {C1 {ng 2}} $tiaPath
-} -returnCodes error -match glob -result "$tiaPath:*: instance C1: ng is not a size attribute of cap_cmim (only w l m)"
+    ::casmire::schematic::rewrite $tiaText [list $capName {ng 2}] $tiaPath
+} -returnCodes error -match glob -result "$tiaPath:*: instance $capName: ng is not a size attribute of cap_cmim (only w l m)"
 
 test schematic_write-8.4 {model is not a size attribute} -body {
-    ::casmire::schematic::rewrite $pairText {M1a {model sg13_lv_pmos}} $pairPath
-} -returnCodes error -match glob -result "$pairPath:*: instance M1a: model is not a size attribute of sg13_lv_nmos (only w l ng m)"
+    ::casmire::schematic::rewrite $pairText [list $pairMos {model sg13_lv_pmos}] $pairPath
+} -returnCodes error -match glob -result "$pairPath:*: instance $pairMos: model is not a size attribute of $pairType (only w l ng m)"
 
 test schematic_write-8.5 {an attribute the instance lacks today is refused} -body {
     set path [file join $cases incomplete.sch]
@@ -350,39 +425,41 @@ test schematic_write-8.7 {a width with no u or n suffix cannot be rewritten} -bo
 } -returnCodes error -result "[file join $cases incomplete.sch]:14: instance M2: w=2e-6 has no u or n suffix to keep"
 
 # values
-foreach {number name sizes message} {
-    1 M3a {w 0} {w '0' is not a positive finite decimal number}
-    2 M3a {w -200} {w '-200' is not a positive finite decimal number}
-    3 M3a {l abc} {l 'abc' is not a positive finite decimal number}
-    4 M3a {l Inf} {l 'Inf' is not a positive finite decimal number}
-    5 M3a {l 1e999} {l '1e999' is not a positive finite decimal number}
-    6 M3a {l 0x10} {l '0x10' is not a positive finite decimal number}
-    7 M3a {l 0.5um} {l '0.5um' is not a positive finite decimal number}
-    8 M3a {l {}} {l '' is not a positive finite decimal number}
-    9 M3a {ng 40.5} {ng '40.5' is not an integer of 1 or more}
-    10 M3a {ng 0} {ng '0' is not an integer of 1 or more}
-    11 M3a {m 0} {m '0' is not an integer of 1 or more}
-    12 M3a {m 2.0} {m '2.0' is not an integer of 1 or more}
-    13 RF1 {b -1} {b '-1' is not an integer of 0 or more}
-    14 RF1 {b 1.5} {b '1.5' is not an integer of 0 or more}
-    15 C1 {m -2} {m '-2' is not an integer of 1 or more}
+foreach {number kind sizes message} {
+    1 mos {w 0} {w '0' is not a positive finite decimal number}
+    2 mos {w -200} {w '-200' is not a positive finite decimal number}
+    3 mos {l abc} {l 'abc' is not a positive finite decimal number}
+    4 mos {l Inf} {l 'Inf' is not a positive finite decimal number}
+    5 mos {l 1e999} {l '1e999' is not a positive finite decimal number}
+    6 mos {l 0x10} {l '0x10' is not a positive finite decimal number}
+    7 mos {l 0.5um} {l '0.5um' is not a positive finite decimal number}
+    8 mos {l {}} {l '' is not a positive finite decimal number}
+    9 mos {ng 40.5} {ng '40.5' is not an integer of 1 or more}
+    10 mos {ng 0} {ng '0' is not an integer of 1 or more}
+    11 mos {m 0} {m '0' is not an integer of 1 or more}
+    12 mos {m 2.0} {m '2.0' is not an integer of 1 or more}
+    13 rppd {b -1} {b '-1' is not an integer of 0 or more}
+    14 rppd {b 1.5} {b '1.5' is not an integer of 0 or more}
+    15 cap {m -2} {m '-2' is not an integer of 1 or more}
 } {
-    test schematic_write-9.$number "$name $sizes is refused" -body {
+    set name [set ${kind}Name]
+    test schematic_write-9.$number "$kind $sizes is refused" -body {
         ::casmire::schematic::rewrite $tiaText [list $name $sizes] $tiaPath
     } -returnCodes error -match glob -result "$tiaPath:*: instance $name: $message"
 }
 
 test schematic_write-9.16 {b may be 0} -body {
-    set new [::casmire::schematic::rewrite $tiaText {Rs1 {b 0}} $tiaPath]
-    dict get [::casmire::schematic::sizes $new $tiaPath] Rs1
-} -result {w 0.5 l 48 b 0 m 1}
+    set new [::casmire::schematic::rewrite $tiaText [list $rppdName {b 0}] $tiaPath]
+    sizeDifferences [list $rppdName [dict replace [dict get $tiaToday $rppdName] b 0]] \
+        [dict filter [::casmire::schematic::sizes $new $tiaPath] key $rppdName]
+} -result {}
 
 test schematic_write-9.17 {a sizes entry that is not a dict is refused} -body {
-    ::casmire::schematic::rewrite $tiaText {M3a {w 10 l}} $tiaPath
-} -returnCodes error -match glob -result "$tiaPath:*: instance M3a: sizes 'w 10 l' are not a dict"
+    ::casmire::schematic::rewrite $tiaText [list $mosName {w 10 l}] $tiaPath
+} -returnCodes error -match glob -result "$tiaPath:*: instance $mosName: sizes 'w 10 l' are not a dict"
 
 test schematic_write-9.18 {sizes that are not a dict are refused} -body {
-    ::casmire::schematic::rewrite $tiaText {M3a} $tiaPath
+    ::casmire::schematic::rewrite $tiaText [list $mosName] $tiaPath
 } -returnCodes error -result "$tiaPath: sizes are not a dict of instance names"
 
 # unreadable text

@@ -19,12 +19,12 @@ N -1160 -840 -1160 -780 {lab=x1}
 N -1120 -840 -1120 -780 {lab=d1b}
 N -1080 -840 -1080 -780 {lab=x2}
 N -1040 -840 -1040 -780 {lab=d2b}
-N -1140 -620 -1140 -560 {lab=tail}
+N -1160 -620 -1160 -560 {lab=taila}
+N -1120 -620 -1120 -560 {lab=tailb}
 N -1060 -620 -1060 -560 {lab=vss}
 N -580 -800 -520 -800 {lab=d1b}
-N -480 -770 -480 -700 {lab=d1b}
+N -480 -770 -480 -690 {lab=p1}
 N -550 -800 -550 -740 {lab=d1b}
-N -550 -740 -480 -740 {lab=d1b}
 N -620 -770 -620 -700 {lab=x2}
 N -620 -870 -620 -830 {lab=vdd}
 N -480 -870 -480 -830 {lab=vdd}
@@ -34,12 +34,17 @@ N -680 -870 -680 -800 {lab=vdd}
 N -480 -800 -420 -800 {lab=vdd}
 N -420 -870 -420 -800 {lab=vdd}
 N -230 -800 -170 -800 {lab=d2b}
-N -270 -770 -270 -700 {lab=d2b}
+N -270 -770 -270 -690 {lab=p2}
 N -200 -800 -200 -740 {lab=d2b}
-N -270 -740 -200 -740 {lab=d2b}
 N -130 -770 -130 -700 {lab=x1}
 N -270 -870 -270 -830 {lab=vdd}
 N -130 -870 -130 -830 {lab=vdd}
+N -560 -660 -520 -660 {lab=vbpc}
+N -480 -660 -420 -660 {lab=vdd}
+N -480 -630 -480 -580 {lab=d1b}
+N -230 -660 -190 -660 {lab=vbpc}
+N -330 -660 -270 -660 {lab=vdd}
+N -270 -630 -270 -580 {lab=d2b}
 N -330 -870 -70 -870 {lab=vdd}
 N -330 -800 -270 -800 {lab=vdd}
 N -330 -870 -330 -800 {lab=vdd}
@@ -77,9 +82,13 @@ N -1180 -100 -1120 -100 {lab=iref}
 N -1220 -200 -1220 -130 {lab=iref}
 N -1150 -160 -1150 -100 {lab=iref}
 N -1220 -160 -1150 -160 {lab=iref}
-N -1080 -200 -1080 -130 {lab=tail}
+N -1080 -200 -1080 -130 {lab=taila}
 N -1220 -70 -1220 -30 {lab=vss}
 N -1080 -70 -1080 -30 {lab=vss}
+N -1180 100 -1120 100 {lab=iref}
+N -1080 30 -1080 70 {lab=tailb}
+N -1080 100 -1020 100 {lab=vss}
+N -1080 130 -1080 170 {lab=vss}
 N -1280 -30 -1020 -30 {lab=vss}
 N -1280 -100 -1220 -100 {lab=vss}
 N -1280 -100 -1280 -30 {lab=vss}
@@ -123,7 +132,7 @@ N -260 -60 -260 80 {lab=vbnc}
 N -260 80 -220 80 {lab=vbnc}
 N -180 -60 -120 -60 {lab=vbnc}
 N -180 80 -120 80 {lab=vss}
-N -180 110 -180 150 {lab=vss}
+N -180 110 -180 150 {lab=vr}
 N 180 -170 180 -130 {lab=vdd}
 N 120 -100 180 -100 {lab=vdd}
 N 220 -100 440 -100 {lab=cma}
@@ -167,11 +176,6 @@ N 960 -30 960 0 {lab=vsense}
 N 1120 -30 1120 0 {lab=vsense}
 N 960 0 1120 0 {lab=vsense}
 N 1040 0 1040 40 {lab=vsense}
-N 1280 -130 1280 -90 {lab=vdd}
-N 1280 -30 1280 0 {lab=vcm}
-N 1280 0 1280 30 {lab=vcm}
-N 1220 0 1280 0 {lab=vcm}
-N 1280 90 1280 130 {lab=vss}
 N -1080 380 -1080 420 {lab=vdd}
 N -1180 450 -1120 450 {lab=vbp}
 N -1080 450 -1020 450 {lab=vdd}
@@ -205,6 +209,10 @@ N 650 480 650 520 {lab=outp}
 N 650 580 650 620 {lab=vsense}
 N 800 480 800 520 {lab=outn}
 N 800 580 800 620 {lab=vsense}
+N 950 480 950 520 {lab=outn}
+N 950 580 950 620 {lab=inp}
+N 1100 480 1100 520 {lab=outp}
+N 1100 580 1100 620 {lab=inn}
 C {tia/tia_pair.sym} -1100 -700 0 0 {name=xpair}
 C {lab_pin.sym} -1260 -720 0 0 {name=p1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -1260 -680 0 0 {name=p2 sig_type=std_logic lab=inn}
@@ -212,50 +220,75 @@ C {lab_pin.sym} -1160 -840 3 1 {name=p3 sig_type=std_logic lab=x1}
 C {lab_pin.sym} -1120 -840 3 1 {name=p4 sig_type=std_logic lab=d1b}
 C {lab_pin.sym} -1080 -840 3 1 {name=p5 sig_type=std_logic lab=x2}
 C {lab_pin.sym} -1040 -840 3 1 {name=p6 sig_type=std_logic lab=d2b}
-C {lab_pin.sym} -1140 -560 1 1 {name=p7 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -1160 -560 1 1 {name=p7 sig_type=std_logic lab=taila}
+C {lab_pin.sym} -1120 -560 1 1 {name=p204 sig_type=std_logic lab=tailb}
 C {lab_pin.sym} -1060 -560 1 1 {name=p8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 -800 0 1 {name=M3a
-l=0.5u
-w=200u
-ng=40
+l=1u
+w=430u
+ng=86
 m=3
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 -800 0 0 {name=M3b
-l=0.5u
-w=200u
-ng=40
+l=1u
+w=430u
+ng=86
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} -620 -700 1 1 {name=p9 sig_type=std_logic lab=x2}
-C {lab_pin.sym} -480 -700 1 1 {name=p10 sig_type=std_logic lab=d1b}
+C {lab_pin.sym} -550 -740 1 1 {name=p10 sig_type=std_logic lab=d1b}
+C {lab_wire.sym} -480 -720 3 0 {name=p205 sig_type=std_logic lab=p1}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 -660 0 0 {name=Mcb1
+l=0.5u
+w=1000u
+ng=200
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -560 -660 0 0 {name=p206 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} -420 -660 0 1 {name=p207 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -480 -580 1 1 {name=p208 sig_type=std_logic lab=d1b}
 C {lab_pin.sym} -680 -870 0 0 {name=p11 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -250 -800 0 1 {name=M4b
-l=0.5u
-w=200u
-ng=40
+l=1u
+w=430u
+ng=86
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -150 -800 0 0 {name=M4a
-l=0.5u
-w=200u
-ng=40
+l=1u
+w=430u
+ng=86
 m=3
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -270 -700 1 1 {name=p12 sig_type=std_logic lab=d2b}
+C {lab_pin.sym} -200 -740 1 1 {name=p12 sig_type=std_logic lab=d2b}
+C {lab_wire.sym} -270 -720 3 0 {name=p209 sig_type=std_logic lab=p2}
+C {sg13g2_pr/sg13_lv_pmos.sym} -250 -660 0 1 {name=Mcb2
+l=0.5u
+w=1000u
+ng=200
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -190 -660 0 1 {name=p210 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} -330 -660 0 0 {name=p211 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -270 -580 1 1 {name=p212 sig_type=std_logic lab=d2b}
 C {lab_pin.sym} -130 -700 1 1 {name=p13 sig_type=std_logic lab=x1}
 C {lab_pin.sym} -70 -870 0 1 {name=p14 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -800 0 0 {name=Mc1
-l=0.36u
-w=580u
-ng=58
+l=0.5u
+w=1000u
+ng=200
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -265,7 +298,7 @@ C {lab_pin.sym} 240 -800 0 0 {name=p16 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 380 -800 0 1 {name=p17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 -700 0 1 {name=p18 sig_type=std_logic lab=outn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -600 0 0 {name=Mn1
-l=0.36u
+l=0.5u
 w=150u
 ng=30
 m=1
@@ -277,9 +310,9 @@ C {lab_pin.sym} 380 -600 0 1 {name=p20 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 -500 0 1 {name=p21 sig_type=std_logic lab=y1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=Mk1
 l=0.5u
-w=4u
-ng=1
-m=18
+w=300u
+ng=60
+m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -287,9 +320,9 @@ C {lab_pin.sym} 240 -400 0 0 {name=p22 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 320 -330 1 1 {name=p23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 -400 0 1 {name=p24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -800 0 0 {name=Mc2
-l=0.36u
-w=580u
-ng=58
+l=0.5u
+w=1000u
+ng=200
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -299,7 +332,7 @@ C {lab_pin.sym} 540 -800 0 0 {name=p26 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 680 -800 0 1 {name=p27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 -700 0 1 {name=p28 sig_type=std_logic lab=outp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -600 0 0 {name=Mn2
-l=0.36u
+l=0.5u
 w=150u
 ng=30
 m=1
@@ -311,9 +344,9 @@ C {lab_pin.sym} 680 -600 0 1 {name=p30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 -500 0 1 {name=p31 sig_type=std_logic lab=y2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -400 0 0 {name=Mk2
 l=0.5u
-w=4u
-ng=1
-m=18
+w=300u
+ng=60
+m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -321,27 +354,39 @@ C {lab_pin.sym} 540 -400 0 0 {name=p32 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 620 -330 1 1 {name=p33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 680 -400 0 1 {name=p34 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1200 -100 0 1 {name=Mr
-l=1u
-w=8u
-ng=1
+l=2u
+w=15u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} -1100 -100 0 0 {name=Mt
-l=1u
-w=8u
-ng=1
-m=62
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 -100 0 0 {name=Mta
+l=2u
+w=15u
+ng=3
+m=60
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} -1220 -200 3 1 {name=p35 sig_type=std_logic lab=iref}
-C {lab_pin.sym} -1080 -200 3 1 {name=p36 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -1080 -200 3 1 {name=p36 sig_type=std_logic lab=taila}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 100 0 0 {name=Mtb
+l=2u
+w=15u
+ng=3
+m=30
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -1180 100 0 0 {name=p213 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -1080 30 3 1 {name=p214 sig_type=std_logic lab=tailb}
+C {lab_pin.sym} -1020 100 0 1 {name=p215 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -1080 170 1 1 {name=p216 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1280 -30 0 0 {name=p37 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 -200 0 0 {name=Mq1
-l=0.5u
-w=2.5u
+l=0.86u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -352,8 +397,8 @@ C {lab_pin.sym} -720 -200 0 1 {name=p39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -720 -140 0 1 {name=p40 sig_type=std_logic lab=qm}
 C {sg13g2_pr/sg13_lv_pmos.sym} -800 -80 0 0 {name=Mq2
 l=0.36u
-w=24u
-ng=4
+w=50u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -361,9 +406,9 @@ spiceprefix=X
 C {lab_pin.sym} -720 -80 0 1 {name=p41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -720 0 0 1 {name=p42 sig_type=std_logic lab=vbpc}
 C {sg13g2_pr/sg13_lv_nmos.sym} -800 80 0 0 {name=Mb1
-l=1u
-w=8u
-ng=1
+l=2u
+w=15u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -373,8 +418,8 @@ C {lab_pin.sym} -720 80 0 1 {name=p44 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -780 150 1 1 {name=p45 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 -200 0 0 {name=Mpd
 l=0.5u
-w=16u
-ng=1
+w=15u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -383,9 +428,9 @@ C {lab_pin.sym} -480 -270 3 1 {name=p46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -420 -200 0 1 {name=p47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -420 -60 0 1 {name=p48 sig_type=std_logic lab=vbp}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 80 0 0 {name=Mb2
-l=1u
-w=8u
-ng=1
+l=2u
+w=15u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -395,8 +440,8 @@ C {lab_pin.sym} -420 80 0 1 {name=p50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -480 150 1 1 {name=p51 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=Mps
 l=0.5u
-w=16u
-ng=1
+w=15u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -406,19 +451,19 @@ C {lab_pin.sym} -180 -270 3 1 {name=p53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -120 -200 0 1 {name=p54 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -120 -60 0 1 {name=p55 sig_type=std_logic lab=vbnc}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 80 0 0 {name=Mbn
-l=1.5u
-w=1u
-ng=1
+l=0.5u
+w=25u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} -120 80 0 1 {name=p56 sig_type=std_logic lab=vss}
-C {lab_pin.sym} -180 150 1 1 {name=p57 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -180 150 1 1 {name=p57 sig_type=std_logic lab=vr}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 1 {name=Mlm
 l=0.5u
-w=16u
-ng=1
+w=45u
+ng=9
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -428,9 +473,9 @@ C {lab_pin.sym} 120 -100 0 0 {name=p59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 0 0 1 {name=p60 sig_type=std_logic lab=vcmfb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 60 0 0 {name=Md
 l=0.5u
-w=4u
-ng=1
-m=2
+w=80u
+ng=16
+m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -438,8 +483,8 @@ C {lab_pin.sym} 240 60 0 1 {name=p61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 130 1 1 {name=p62 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -100 0 0 {name=Mla
 l=0.5u
-w=16u
-ng=1
+w=45u
+ng=9
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -449,8 +494,8 @@ C {lab_pin.sym} 540 -100 0 1 {name=p64 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 -20 0 1 {name=p65 sig_type=std_logic lab=cma}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 60 0 0 {name=Ma
 l=0.5u
-w=22u
-ng=1
+w=80u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -459,8 +504,8 @@ C {lab_pin.sym} 380 60 0 0 {name=p66 sig_type=std_logic lab=vsense}
 C {lab_pin.sym} 530 60 0 1 {name=p67 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 60 0 1 {name=Mb
 l=0.5u
-w=22u
-ng=1
+w=80u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -469,9 +514,9 @@ C {lab_pin.sym} 700 60 0 0 {name=p68 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 860 60 0 1 {name=p69 sig_type=std_logic lab=vcm}
 C {lab_wire.sym} 680 120 0 0 {name=p70 sig_type=std_logic lab=ctail}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=Mct
-l=1u
-w=8u
-ng=1
+l=2u
+w=30u
+ng=6
 m=4
 model=sg13_lv_nmos
 spiceprefix=X
@@ -481,8 +526,8 @@ C {lab_pin.sym} 680 180 0 1 {name=p72 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 250 1 1 {name=p73 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -100 0 1 {name=Mlb
 l=0.5u
-w=16u
-ng=1
+w=45u
+ng=9
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -511,30 +556,9 @@ m=1
 }
 C {lab_pin.sym} 1120 -130 3 1 {name=p78 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1040 40 1 1 {name=p79 sig_type=std_logic lab=vsense}
-C {sg13g2_pr/rppd.sym} 1280 -60 0 0 {name=Rt
-w=0.5u
-l=38u
-model=rppd
-body=vss
-spiceprefix=X
-b=1
-m=1
-}
-C {lab_pin.sym} 1280 -130 3 1 {name=p80 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 0 0 0 {name=p81 sig_type=std_logic lab=vcm}
-C {sg13g2_pr/rppd.sym} 1280 60 0 0 {name=Rb
-w=0.5u
-l=62u
-model=rppd
-body=vss
-spiceprefix=X
-b=1
-m=1
-}
-C {lab_pin.sym} 1280 130 1 1 {name=p82 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1100 450 0 0 {name=Mpu
-l=1u
-w=2u
+l=3u
+w=5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -545,8 +569,8 @@ C {lab_pin.sym} -1180 450 0 0 {name=p84 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -1020 450 0 1 {name=p85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -1020 540 0 1 {name=p86 sig_type=std_logic lab=su}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1100 620 0 0 {name=Msd
-l=0.5u
-w=2u
+l=1u
+w=5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -557,7 +581,7 @@ C {lab_pin.sym} -1020 620 0 1 {name=p88 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -1080 690 1 1 {name=p89 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -850 620 0 0 {name=Msu1
 l=0.26u
-w=4u
+w=5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -569,7 +593,7 @@ C {lab_pin.sym} -770 620 0 1 {name=p92 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -830 690 1 1 {name=p93 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -560 620 0 0 {name=Msu2
 l=0.26u
-w=4u
+w=5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -603,8 +627,8 @@ C {lab_pin.sym} -100 480 3 1 {name=p100 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -100 620 1 1 {name=p101 sig_type=std_logic lab=inn}
 C {sg13g2_pr/cap_cmim.sym} 50 550 0 0 {name=C1
 model=cap_cmim
-w=18.3u
-l=18.3u
+w=6u
+l=6u
 m=1
 spiceprefix=X
 }
@@ -614,47 +638,65 @@ C {sg13g2_pr/cap_cmim.sym} 200 550 0 0 {name=C2
 model=cap_cmim
 w=75u
 l=75u
-m=5
+m=8
 spiceprefix=X
 }
 C {lab_pin.sym} 200 480 3 1 {name=p104 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 200 620 1 1 {name=p105 sig_type=std_logic lab=outn}
 C {sg13g2_pr/cap_cmim.sym} 350 550 0 0 {name=C3
 model=cap_cmim
-w=65u
-l=65u
-m=1
+w=75u
+l=75u
+m=2
 spiceprefix=X
 }
 C {lab_pin.sym} 350 480 3 1 {name=p106 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 350 620 1 1 {name=p107 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 550 0 0 {name=C4
 model=cap_cmim
-w=65u
-l=65u
-m=1
+w=75u
+l=75u
+m=2
 spiceprefix=X
 }
 C {lab_pin.sym} 500 480 3 1 {name=p108 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 500 620 1 1 {name=p109 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 650 550 0 0 {name=Cf1
+C {sg13g2_pr/cap_cmim.sym} 650 550 0 0 {name=Cs1
 model=cap_cmim
-w=10u
-l=10u
+w=15u
+l=15u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 650 480 3 1 {name=p200 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 650 620 1 1 {name=p201 sig_type=std_logic lab=vsense}
-C {sg13g2_pr/cap_cmim.sym} 800 550 0 0 {name=Cf2
+C {sg13g2_pr/cap_cmim.sym} 800 550 0 0 {name=Cs2
 model=cap_cmim
-w=10u
-l=10u
+w=15u
+l=15u
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 800 480 3 1 {name=p202 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 800 620 1 1 {name=p203 sig_type=std_logic lab=vsense}
+C {sg13g2_pr/cap_cmim.sym} 950 550 0 0 {name=Cf1
+model=cap_cmim
+w=75u
+l=75u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 950 480 3 1 {name=p217 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 950 620 1 1 {name=p218 sig_type=std_logic lab=inp}
+C {sg13g2_pr/cap_cmim.sym} 1100 550 0 0 {name=Cf2
+model=cap_cmim
+w=75u
+l=75u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1100 480 3 1 {name=p219 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1100 620 1 1 {name=p220 sig_type=std_logic lab=inn}
 C {ipin.sym} -1460 -900 0 0 {name=p110 lab=inp}
 C {ipin.sym} -1460 -870 0 0 {name=p111 lab=inn}
 C {opin.sym} -1500 -840 0 0 {name=p112 lab=outp}
@@ -662,3 +704,38 @@ C {opin.sym} -1500 -810 0 0 {name=p113 lab=outn}
 C {iopin.sym} -1500 -780 0 0 {name=p114 lab=vdd}
 C {iopin.sym} -1500 -750 0 0 {name=p115 lab=vss}
 C {ipin.sym} -1460 -720 0 0 {name=p116 lab=iref}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -60 0 0 {name=Mpv
+l=0.5u
+w=15u
+ng=3
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1300 -90 3 1 {name=p301 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1260 -60 0 0 {name=p302 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1300 -60 0 1 {name=p303 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1300 -30 0 1 {name=p304 sig_type=std_logic lab=vcm}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 60 0 0 {name=Mv
+l=0.26u
+w=35u
+ng=7
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1300 30 0 1 {name=p305 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1260 60 0 0 {name=p306 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1300 60 0 1 {name=p307 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 90 0 1 {name=p308 sig_type=std_logic lab=vr}
+C {sg13g2_pr/rppd.sym} 1280 200 0 0 {name=Rv
+w=1u
+l=23.08u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1280 170 3 1 {name=p309 sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1280 230 1 1 {name=p310 sig_type=std_logic lab=vss}

@@ -1,0 +1,362 @@
+# loop gain of the tia by Tian's probe, differential and common mode; -netlist,
+# -header and -dir default to signoff's SIGNOFF_NETLIST, SIGNOFF_HEADER and SIGNOFF_DIR
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root casmire bench.tcl]
+
+namespace eval ::casmire::loop {
+    variable cell tia
+    variable ports {inp inn outp outn vdd vss iref}
+    variable nmos sg13_lv_nmos
+
+    # net and probe names of each break
+    variable breaks {
+        outp {net fbp voltage vpp current ipp}
+        outn {net fbn voltage vpn current ipn}
+    }
+    variable gates {net cmg voltage vpc current ipc}
+}
+
+# cards as {first last text}, continuation lines joined and "name = value" closed up
+proc ::casmire::loop::cards {netlist} {
+    if {![file isfile $netlist]} { error "netlist $netlist is missing" }
+    set fid [open $netlist]
+    set lines [split [read $fid] \n]
+    close $fid
+    set cards {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set body [string trim $line]
+        if {$body eq "" || [string index $body 0] eq "*"} continue
+        if {[string index $body 0] eq "+"} {
+            if {[llength $cards] == 0} { error "netlist $netlist line $number: continuation with nothing before it" }
+            lset cards end 1 $number
+            lset cards end 2 "[lindex $cards end 2] [string range $body 1 end]"
+            continue
+        }
+        lappend cards [list $number $number $body]
+    }
+    set cards [lmap card $cards {
+        lassign $card first last text
+        regsub -all {\s*=\s*} $text = text
+        list $first $last $text
+    }]
+    return [list $lines $cards]
+}
+
+# nodes and model of an instance; the model is the last field before the parameters
+proc ::casmire::loop::instance {fields} {
+    set last [expr {[llength $fields] - 1}]
+    for {set index 1} {$index < [llength $fields]} {incr index} {
+        set field [lindex $fields $index]
+        if {[string first = $field] >= 0 || [string tolower $field] eq "params:"} {
+            set last [expr {$index - 1}]
+            break
+        }
+    }
+    return [list [lrange $fields 1 $last-1] [lindex $fields $last]]
+}
+
+# the cell's body as devices {name nodes model card}, every name in lower case
+proc ::casmire::loop::body {netlist cards} {
+    variable cell
+    variable ports
+    set start -1
+    set end -1
+    for {set index 0} {$index < [llength $cards]} {incr index} {
+        lassign [lindex $cards $index] first last text
+        set fields [regexp -all -inline {\S+} [string tolower $text]]
+        set keyword [lindex $fields 0]
+        if {$start < 0} {
+            if {$keyword eq ".subckt" && [lindex $fields 1] eq $cell} { set start $index }
+            continue
+        }
+        if {$keyword eq ".subckt"} { error "netlist $netlist line $first: subcircuit [lindex $fields 1] inside subcircuit $cell" }
+        if {$keyword eq ".ends"} {
+            set end $index
+            break
+        }
+    }
+    if {$start < 0} { error "netlist $netlist: no subcircuit $cell" }
+    if {$end < 0} { error "netlist $netlist: subcircuit $cell has no .ends" }
+
+    set fields [regexp -all -inline {\S+} [string tolower [lindex $cards $start 2]]]
+    set found {}
+    foreach field [lrange $fields 2 end] {
+        if {[string first = $field] >= 0 || $field eq "params:"} break
+        lappend found $field
+    }
+    if {$found ne $ports} { error "netlist $netlist: subcircuit $cell has ports $found, the bench needs $ports" }
+
+    set devices {}
+    for {set index [expr {$start + 1}]} {$index < $end} {incr index} {
+        lassign [lindex $cards $index] first last text
+        set fields [regexp -all -inline {\S+} [string tolower $text]]
+        set name [lindex $fields 0]
+        if {[string index $name 0] eq "."} continue
+        if {[string index $name 0] eq "x"} {
+            lassign [instance $fields] nodes model
+            if {[llength $nodes] == 0} { error "netlist $netlist line $first: instance $name has no nodes" }
+        } else {
+            set nodes [lrange $fields 1 2]
+            set model ""
+        }
+        lappend devices [list $name $nodes $model $index]
+    }
+    return [list $start $end $devices]
+}
+
+# the copy of the netlist with the probes in, and what was broken
+proc ::casmire::loop::surgery {netlist} {
+    variable cell
+    variable ports
+    variable breaks
+    variable gates
+    variable nmos
+    lassign [cards $netlist] lines cards
+    lassign [body $netlist $cards] start end devices
+
+    # feedback branches
+    set inputs {}
+    set changes [dict create]
+    set report {}
+    dict for {out names} $breaks {
+        set candidates {}
+        foreach device $devices {
+            lassign $device name nodes model
+            if {$model ne "rppd"} continue
+            if {[llength $nodes] != 3} { error "netlist $netlist: rppd $name has [llength $nodes] nodes, not 3" }
+            set ends [lrange $nodes 0 1]
+            set at [lsearch -exact $ends $out]
+            if {$at < 0} continue
+            set other [lindex $ends [expr {1 - $at}]]
+            if {$other in {inp inn}} { lappend candidates [list $name $other] }
+        }
+        if {[llength $candidates] == 0} {
+            error "netlist $netlist: no feedback resistor (rppd) between $out and an input"
+        }
+        if {[llength $candidates] > 1} {
+            error "netlist $netlist: $out has [llength $candidates] feedback resistor candidates ([join [lmap item $candidates {lindex $item 0}] {, }])"
+        }
+        lassign [lindex $candidates 0] resistor input
+        lappend inputs $input
+
+        set branch [list $resistor]
+        foreach device $devices {
+            lassign $device name nodes model
+            if {$model eq "cap_cmim" && [lsort [lrange $nodes 0 1]] eq [lsort [list $out $input]]} {
+                lappend branch $name
+            }
+        }
+        foreach device $devices {
+            lassign $device name nodes model index
+            if {$name ni $branch} continue
+            set position [lsearch -exact [lrange $nodes 0 1] $out]
+            dict set changes $index [list [expr {$position + 1}] [dict get $names net]]
+        }
+        lappend report "$out: [join $branch { and }] to $input"
+    }
+    if {[lindex $inputs 0] eq [lindex $inputs 1]} {
+        error "netlist $netlist: both feedback resistors end on [lindex $inputs 0]"
+    }
+
+    # output sinks under the nmos cascodes, and their gate net
+    set sinks {}
+    foreach out [dict keys $breaks] {
+        set below {}
+        foreach device $devices {
+            lassign $device name nodes model
+            if {$model eq $nmos && [lindex $nodes 0] eq $out} { lappend below [lindex $nodes 2] }
+        }
+        if {[llength $below] == 0} { error "netlist $netlist: no nmos cascode on $out for the common-mode loop" }
+        set side {}
+        foreach device $devices {
+            lassign $device name nodes model
+            if {$model eq $nmos && [lindex $nodes 0] in $below && [lindex $nodes 0] ne [lindex $nodes 2]} {
+                lappend side $device
+            }
+        }
+        if {[llength $side] == 0} { error "netlist $netlist: no nmos sink under the cascode of $out" }
+        lappend sinks {*}$side
+    }
+    set controls [lsort -unique [lmap device $sinks {lindex $device 1 1}]]
+    if {[llength $controls] != 1} {
+        error "netlist $netlist: the output sinks have their gates on [join $controls {, }], not on one net"
+    }
+    set control [lindex $controls 0]
+    if {$control in $ports} { error "netlist $netlist: the output sinks have their gates on port $control" }
+    foreach device $sinks {
+        dict set changes [lindex $device 3] [list 2 [dict get $gates net]]
+    }
+    lappend report "common mode: $control at [join [lmap device $sinks {lindex $device 0}] {, }]"
+
+    # probe names must be new to the cell
+    set used $ports
+    foreach device $devices { lappend used [lindex $device 0] {*}[lindex $device 1] }
+    foreach {key name} [list {*}[dict get $breaks outp] {*}[dict get $breaks outn] {*}$gates] {
+        if {$name in $used} { error "netlist $netlist: $name, a name the probe needs, is already used in $cell" }
+    }
+
+    # copy with the broken cards rewritten and the probes before .ends
+    set probe_lines {}
+    dict for {out names} $breaks {
+        dict with names {
+            lappend probe_lines "$voltage $net $out dc 0 ac 0" "$current 0 $net dc 0 ac 0"
+        }
+    }
+    dict with gates {
+        lappend probe_lines "$voltage $net $control dc 0 ac 0" "$current 0 $net dc 0 ac 0"
+    }
+    set output {}
+    set skip {}
+    set ends_line [lindex $cards $end 0]
+    for {set index 0} {$index < [llength $cards]} {incr index} {
+        lassign [lindex $cards $index] first last text
+        if {[dict exists $changes $index]} {
+            lassign [dict get $changes $index] position net
+            dict set skip $first [lreplace [regexp -all -inline {\S+} $text] $position $position $net]
+            for {set number [expr {$first + 1}]} {$number <= $last} {incr number} { dict set skip $number {} }
+        }
+    }
+    set number 0
+    foreach line $lines {
+        incr number
+        if {$number == $ends_line} { lappend output "* loop probes" {*}$probe_lines }
+        if {[dict exists $skip $number]} {
+            set card [dict get $skip $number]
+            if {$card ne ""} { lappend output [join $card] }
+            continue
+        }
+        lappend output $line
+    }
+    return [dict create text [join $output \n] report $report control $control]
+}
+
+# deck lines shared by the benches on the broken copy
+proc ::casmire::loop::stimulus {header copy} {
+    variable cell
+    return [list \
+        ".include [file normalize $header]" \
+        ".include [file normalize $copy]" \
+        "vsupply vdd 0 {vdd}" \
+        "iref vdd iref {20u*iref_scale}" \
+        "xdut inp inn outp outn vdd 0 iref $cell" \
+        "* the feedback loops leave ngspice without a solution from zero, so it starts near VCM" \
+        ".nodeset v(outp)={0.62*vdd} v(outn)={0.62*vdd} v(inp)={0.62*vdd} v(inn)={0.62*vdd}" \
+        ".options itl1=400"]
+}
+
+# control lines of one loop after its current injection: T from both runs,
+# read at 1 kHz and where it crosses 0 dB
+proc ::casmire::loop::readings {prefix voltage_plot} {
+    return [list \
+        "let t = ($voltage_plot.tv * ti - 1) / ($voltage_plot.tv + ti + 2)" \
+        "let tdb = vdb(t)" \
+        "let tph = 180 / pi * cph(t)" \
+        "meas ac ${prefix}_gain_1k find tdb at=1e3" \
+        "meas ac ${prefix}_phase_1k find tph at=1e3" \
+        "meas ac ${prefix}_ugf when tdb=0 cross=last" \
+        "meas ac ${prefix}_phase_ugf find tph when tdb=0 cross=last" \
+        "print ${prefix}_gain_1k ${prefix}_phase_1k ${prefix}_ugf ${prefix}_phase_ugf"]
+}
+
+# the four injections are plots ac1 to ac4
+proc ::casmire::loop::deck {header copy control} {
+    set sweep "ac dec 50 100 10g"
+    set lines [list "tia loop gain, Tian's probe"]
+    lappend lines {*}[stimulus $header $copy] {} .control {set num_threads=1} {}
+
+    lappend lines "* differential, voltage in opposite phase" \
+        "alter @v.xdut.vpn\[acmag\] = 1" "alter @v.xdut.vpp\[acmag\] = -1" $sweep \
+        "let tv = -(v(outn) - v(outp)) / (v(xdut.fbn) - v(xdut.fbp))" {}
+    lappend lines "* differential, current" \
+        "alter @v.xdut.vpn\[acmag\] = 0" "alter @v.xdut.vpp\[acmag\] = 0" \
+        "alter @i.xdut.ipn\[acmag\] = 1" "alter @i.xdut.ipp\[acmag\] = -1" $sweep \
+        "let iy = i(v.xdut.vpn) - i(v.xdut.vpp)" "let ti = iy / (2 - iy)" \
+        {*}[readings diff ac1] {}
+
+    lappend lines "* common mode, voltage" \
+        "alter @i.xdut.ipn\[acmag\] = 0" "alter @i.xdut.ipp\[acmag\] = 0" \
+        "alter @v.xdut.vpc\[acmag\] = 1" $sweep \
+        "let tv = -v(xdut.$control) / v(xdut.cmg)" {}
+    lappend lines "* common mode, current" \
+        "alter @v.xdut.vpc\[acmag\] = 0" "alter @i.xdut.ipc\[acmag\] = 1" $sweep \
+        "let iy = i(v.xdut.vpc)" "let ti = iy / (1 - iy)" \
+        {*}[readings cm ac3] .endc .end
+    return $lines
+}
+
+# figures of a broken copy and the problems found, as two lists; a loop whose
+# gain at 1 kHz is not positive gives no figures, so that no margin is read off
+# a loop that has none
+proc ::casmire::loop::run {surgery header folder} {
+    if {![file isfile $header]} { error "header $header is missing" }
+    file mkdir $folder
+    set copy [file join $folder loop_cells.spice]
+    set fid [open $copy w]
+    puts $fid [dict get $surgery text]
+    close $fid
+    set fid [open [file join $folder loop.sp] w]
+    puts $fid [join [deck $header $copy [dict get $surgery control]] \n]
+    close $fid
+
+    set log [file join $folder ngspice.log]
+    lassign [::casmire::bench::ngspice $folder loop.sp] status output
+    if {$status} { error "ngspice failed: see $log" }
+    if {[catch {::casmire::bench::figures $output} printed]} { error "$printed (see $log)" }
+    foreach loop {diff cm} {
+        foreach reading {gain_1k phase_1k ugf phase_ugf} {
+            if {![dict exists $printed ${loop}_$reading]} { error "ngspice printed no ${loop}_$reading: see $log" }
+        }
+    }
+
+    set figures [dict create]
+    set problems {}
+    foreach {loop prefix label} {diff {} differential cm cm_ common-mode} {
+        set phase [dict get $printed ${loop}_phase_1k]
+        if {abs($phase) > 90} {
+            lappend problems [format "the %s loop gain at 1 kHz is not positive (phase %.1f deg): positive feedback, a probe the wrong way round or a pole below 1 kHz" $label $phase]
+            continue
+        }
+        dict set figures ${prefix}dc_gain_db [dict get $printed ${loop}_gain_1k]
+        dict set figures ${prefix}pm_deg [expr {180 + [dict get $printed ${loop}_phase_ugf]}]
+        dict set figures ${prefix}ugf_mhz [expr {[dict get $printed ${loop}_ugf] / 1e6}]
+    }
+    return [list $figures $problems]
+}
+
+# the netlist, header and folder from the arguments, else from signoff
+proc ::casmire::loop::options {arguments} {
+    global env
+    set usage "usage: [file tail [info script]] ?-netlist FILE? ?-header FILE? ?-dir FOLDER?"
+    set names {-netlist SIGNOFF_NETLIST -header SIGNOFF_HEADER -dir SIGNOFF_DIR}
+    set values [dict create]
+    foreach {option variable} $names {
+        if {[info exists env($variable)]} { dict set values $option $env($variable) }
+    }
+    if {[llength $arguments] % 2} { error $usage }
+    foreach {option value} $arguments {
+        if {![dict exists $names $option]} { error "unknown option $option; $usage" }
+        dict set values $option $value
+    }
+    foreach {option variable} $names {
+        if {![dict exists $values $option]} { error "neither $option nor $variable is given; $usage" }
+    }
+    return $values
+}
+
+proc ::casmire::loop::main {arguments} {
+    set values [options $arguments]
+    set surgery [surgery [dict get $values -netlist]]
+    foreach line [dict get $surgery report] { puts "broken $line" }
+    lassign [run $surgery [dict get $values -header] [dict get $values -dir]] figures problems
+    dict for {name value} $figures { puts "$name = [format %.6g $value]" }
+    if {[llength $problems] > 0} { error [join $problems "\nloop: "] }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {::casmire::loop::main $argv} message]} {
+        puts stderr "loop: $message"
+        exit 1
+    }
+}

@@ -2,16 +2,19 @@
 
 Casmire sizes 1.2 V baseband amplifiers on IHP SG13G2 from gm/ID tables, proves the sizes against ngspice, and carries each sized block through xschem, Magic layout and sign-off. The first block is the baseband TIA of a four-path notch filter, the second a rail-to-rail class-AB buffer. Both must hold their specification from 1.08 V to 1.32 V and from -40 C to 125 C.
 
-The device tables are built from ngspice sweeps of the kit's models and read by casmire/table.tcl (doc/tables.md). The TIA is drawn in xschem with provisional sizes (doc/tia.md), and casmire/spec.tcl reads its specification from signoff/tia.limits.toml. The first cell laid out is tia_pair, the common-centroid input array of the TIA. Its schematic is design/tia/tia_pair.sch, its layout generator layout/tia_pair.tcl, and its guard ring is held by the project's own geometry check, layout/check_guard.tcl. Every other deliverable of Casmire architecture is listed in signoff/pending until it is built.
+The device tables are built from ngspice sweeps of the kit's models and read by casmire/table.tcl (doc/tables.md). `bin/casmire size tia` sizes the TIA from its specification (signoff/tia.limits.toml) and design choices (design/tia/choices.tcl), and writes the sizes into the xschem schematics (doc/tia.md). The input array tia_pair is laid out from those sizes by layout/tia_pair.tcl, and its guard ring is held by the project's own geometry check, layout/check_guard.tcl. Every other deliverable of Casmire architecture is listed in signoff/pending until it is built.
 
 ## Commands
 
 | Command | Action |
 | --- | --- |
-| `make` | Builds the device tables into build/tables/, netlists the schematics into build/netlist/ and draws the layouts into build/gds/ |
+| `make` | Builds the device tables into build/tables/, sizes the TIA into build/sizing/tia/, netlists the schematics into build/netlist/ and draws the layouts into build/gds/ |
+| `make sizing` | Runs `bin/casmire size tia`, which prints its predictions corner by corner and writes sizing.tcl and the sized schematics into build/sizing/tia/ |
+| `make sizing-install` | Copies the sizing into design/tia/, to be committed; signoff's rebuilt check holds the committed files equal to the ones CI writes |
 | `make tables` | Builds the ten gm/ID tables only (build times in doc/tables.md) |
-| `make bench` | Prints the table build, load and lookup times and the memory of one sizing's tables |
-| `make op` | Runs the operating point of the TIA schematic at the five locked corners |
+| `make bench` | Prints the table build, load and lookup times, the memory of one sizing's tables and the sizing time |
+| `make op` | Runs the operating point of the TIA schematic at the five locked corners and holds every device's saturation margin |
+| `make benches` | Simulates the sized TIA (Zin, noise, supply, loop gain, transconductance) at the five locked corners into build/benches/tia/figures.tcl; `tclsh benches/tia/compare.tcl` then holds the tool's predictions against them |
 | `make check` | Builds the tables, runs the unit tests, `make`, the guard-ring check and `signoff run signoff/tia.toml`, then prints signoff/pending |
 
 `make check` is the test command, and CI (.ci/run) runs nothing else. The unit tests end with a line `N passed, N failed`. A failing case listed in tests/misses.txt is reported but does not fail the run.
