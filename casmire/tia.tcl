@@ -10,6 +10,7 @@ namespace eval ::casmire::tia {
         Mc1 p Mc2 p Mn1 n Mn2 n Mk1 n Mk2 n Mr n Mta n Mtb n
         Mq1 p Mq2 p Mb1 n Mpd p Mb2 n Mps p Mbn n
         Mlm p Md n Mla p Ma n Mb n Mct n Mlb p Mpu p Msd n Msu1 n Msu2 n Mpv p Mv n
+        MD1 n MD2 n MD3 n MD4 n
     }
     # devices that are not meant to be saturated, with the reason
     variable unsaturated {
@@ -17,6 +18,10 @@ namespace eval ::casmire::tia {
         Msd "the start-up detector switch, off once the bias has started"
         Msu1 "a start-up pull-down, off once the bias has started"
         Msu2 "a start-up pull-down, off once the bias has started"
+        MD1 "a dummy of the input pair, every terminal on vss"
+        MD2 "a dummy of the input pair, every terminal on vss"
+        MD3 "a dummy of the input pair, every terminal on vss"
+        MD4 "a dummy of the input pair, every terminal on vss"
     }
 }
 
@@ -426,7 +431,8 @@ proc ::casmire::tia::operating_point {context} {
         Mct [list $vgs_ref $ctail 0] \
         Mpu [list $vsg_pd [expr {$vdd - $su}] 0] Msd [list $vsense $su 0] \
         Msu1 [list $su $d1b 0] Msu2 [list $su $d1b 0] \
-        Mpv [list $vsg_pd [expr {$vdd - $vcm}] 0] Mv [list [expr {$vcm - $vr}] [expr {$vcm - $vr}] $vr]]
+        Mpv [list $vsg_pd [expr {$vdd - $vcm}] 0] Mv [list [expr {$vcm - $vr}] [expr {$vcm - $vr}] $vr] \
+        MD1 {0 0 0} MD2 {0 0 0} MD3 {0 0 0} MD4 {0 0 0}]
 
     set devices [dict create]
     dict for {name triple} $voltages {

@@ -264,7 +264,7 @@ test tia-op-rules-unsaturated-unknown {an unsaturated device that is not in the 
 
 test tia-op-rules-no-dummy {a dummy of the pair that is missing from the netlist fails} -body {
     ::op::rules [lsearch -all -inline -not -index 0 $devices xpair.xmd3] $choices_path $::casmire::tia::unsaturated
-} -returnCodes error -result {exempt device pair.md3 is not in the netlist}
+} -returnCodes error -result {instance MD3 is not a MOS of the netlist}
 
 # shortfalls against the rules, on printed figures
 set small {{xma sg13_lv_nmos} {xmb sg13_lv_nmos} {xmr sg13_lv_nmos} {xmq1 sg13_lv_pmos}}

@@ -5,8 +5,6 @@ source [file join $root casmire size.tcl]
 
 namespace eval ::op {
     variable least 50
-    variable dummies {pair.md1 pair.md2 pair.md3 pair.md4}
-    variable dummy_reason "a dummy of the input pair, every terminal on vss"
 }
 
 # the op device (mta, pair.m1a) of a schematic instance (Mta, M1a)
@@ -43,12 +41,9 @@ proc ::op::reason {path name} {
 # device -> {least reason} for every device not held to the full margin;
 # least is empty for a device that is not held at all
 proc ::op::rules {devices choices_path unsaturated} {
-    variable dummies
-    variable dummy_reason
     set choices [::casmire::size::choices $choices_path]
 
     set entries {}
-    foreach name $dummies { lappend entries $name {} $dummy_reason }
     dict for {instance why} $unsaturated {
         lappend entries [device $devices $instance] {} $why
     }

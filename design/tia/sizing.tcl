@@ -29,6 +29,10 @@ set sizes {
     Mcb2 {cell tia type sg13_lv_pmos w 1000 l 0.5 ng 200 m 1}
     Mct {cell tia type sg13_lv_nmos w 30 l 2 ng 6 m 4}
     Md {cell tia type sg13_lv_nmos w 80 l 0.5 ng 16 m 1}
+    MD1 {cell tia_pair type sg13_lv_nmos w 10 l 0.26 ng 2 m 1}
+    MD2 {cell tia_pair type sg13_lv_nmos w 10 l 0.26 ng 2 m 1}
+    MD3 {cell tia_pair type sg13_lv_nmos w 10 l 0.26 ng 2 m 1}
+    MD4 {cell tia_pair type sg13_lv_nmos w 10 l 0.26 ng 2 m 1}
     Mk1 {cell tia type sg13_lv_nmos w 300 l 0.5 ng 60 m 1}
     Mk2 {cell tia type sg13_lv_nmos w 300 l 0.5 ng 60 m 1}
     Mla {cell tia type sg13_lv_pmos w 45 l 0.5 ng 9 m 1}
@@ -76,6 +80,10 @@ set voltages {
         Mcb2 {vgs 0.4305 vds 0.2305 vsb 0.2377}
         Mct {vgs 0.3307 vds 0.2926 vsb 0.0000}
         Md {vgs 0.2914 vds 0.2914 vsb 0.0000}
+        MD1 {vgs 0.0000 vds 0.0000 vsb 0.0000}
+        MD2 {vgs 0.0000 vds 0.0000 vsb 0.0000}
+        MD3 {vgs 0.0000 vds 0.0000 vsb 0.0000}
+        MD4 {vgs 0.0000 vds 0.0000 vsb 0.0000}
         Mk1 {vgs 0.2914 vds 0.2462 vsb 0.0000}
         Mk2 {vgs 0.2914 vds 0.2462 vsb 0.0000}
         Mla {vgs 0.4979 vds 0.4979 vsb 0.0000}
@@ -117,6 +125,10 @@ set voltages {
         Mcb2 {vgs 0.4999 vds 0.3334 vsb 0.1992}
         Mct {vgs 0.3931 vds 0.2803 vsb 0.0000}
         Md {vgs 0.3817 vds 0.3817 vsb 0.0000}
+        MD1 {vgs 0.0000 vds 0.0000 vsb 0.0000}
+        MD2 {vgs 0.0000 vds 0.0000 vsb 0.0000}
+        MD3 {vgs 0.0000 vds 0.0000 vsb 0.0000}
+        MD4 {vgs 0.0000 vds 0.0000 vsb 0.0000}
         Mk1 {vgs 0.3817 vds 0.2367 vsb 0.0000}
         Mk2 {vgs 0.3817 vds 0.2367 vsb 0.0000}
         Mla {vgs 0.5682 vds 0.5682 vsb 0.0000}
@@ -158,6 +170,10 @@ set voltages {
         Mcb2 {vgs 0.4159 vds 0.1919 vsb 0.2721}
         Mct {vgs 0.3306 vds 0.2886 vsb 0.0000}
         Md {vgs 0.2685 vds 0.2685 vsb 0.0000}
+        MD1 {vgs 0.0000 vds 0.0000 vsb 0.0000}
+        MD2 {vgs 0.0000 vds 0.0000 vsb 0.0000}
+        MD3 {vgs 0.0000 vds 0.0000 vsb 0.0000}
+        MD4 {vgs 0.0000 vds 0.0000 vsb 0.0000}
         Mk1 {vgs 0.2685 vds 0.2431 vsb 0.0000}
         Mk2 {vgs 0.2685 vds 0.2431 vsb 0.0000}
         Mla {vgs 0.4960 vds 0.4960 vsb 0.0000}
@@ -199,6 +215,10 @@ set voltages {
         Mcb2 {vgs 0.4141 vds 0.2269 vsb 0.2156}
         Mct {vgs 0.3166 vds 0.2995 vsb 0.0000}
         Md {vgs 0.2890 vds 0.2890 vsb 0.0000}
+        MD1 {vgs 0.0000 vds 0.0000 vsb 0.0000}
+        MD2 {vgs 0.0000 vds 0.0000 vsb 0.0000}
+        MD3 {vgs 0.0000 vds 0.0000 vsb 0.0000}
+        MD4 {vgs 0.0000 vds 0.0000 vsb 0.0000}
         Mk1 {vgs 0.2890 vds 0.2530 vsb 0.0000}
         Mk2 {vgs 0.2890 vds 0.2530 vsb 0.0000}
         Mla {vgs 0.4691 vds 0.4691 vsb 0.0000}
@@ -240,6 +260,10 @@ set voltages {
         Mcb2 {vgs 0.3321 vds 0.0924 vsb 0.2777}
         Mct {vgs 0.2548 vds 0.2967 vsb 0.0000}
         Md {vgs 0.1753 vds 0.1753 vsb 0.0000}
+        MD1 {vgs 0.0000 vds 0.0000 vsb 0.0000}
+        MD2 {vgs 0.0000 vds 0.0000 vsb 0.0000}
+        MD3 {vgs 0.0000 vds 0.0000 vsb 0.0000}
+        MD4 {vgs 0.0000 vds 0.0000 vsb 0.0000}
         Mk1 {vgs 0.1753 vds 0.2418 vsb 0.0000}
         Mk2 {vgs 0.1753 vds 0.2418 vsb 0.0000}
         Mla {vgs 0.3913 vds 0.3913 vsb 0.0000}
