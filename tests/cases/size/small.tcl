@@ -42,6 +42,10 @@ set fixed {
     Msd  {cell tia type sg13_lv_nmos w 5 l 1 ng 1 m 1}
     Msu1 {cell tia type sg13_lv_nmos w 5 l 0.26 ng 1 m 1}
     Msu2 {cell tia type sg13_lv_nmos w 5 l 0.26 ng 1 m 1}
+    MD1  {cell tia_pair type sg13_lv_nmos w 10 l 0.26 ng 2 m 1}
+    MD2  {cell tia_pair type sg13_lv_nmos w 10 l 0.26 ng 2 m 1}
+    MD3  {cell tia_pair type sg13_lv_nmos w 10 l 0.26 ng 2 m 1}
+    MD4  {cell tia_pair type sg13_lv_nmos w 10 l 0.26 ng 2 m 1}
     RF1  {cell tia type rppd w 2 l 10 b 0 m 1}
     RF2  {cell tia type rppd w 2 l 10 b 0 m 1}
     Rs1  {cell tia type rppd w 0.5 l 48 b 3 m 1}
