@@ -2,7 +2,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 JOBS ?= $(shell nproc)
 XSCHEM := xschem -n -s -q -x -r --rcfile design/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all tables sizing sizing-install netlists layout geometry op benches test bench check signoff
+.PHONY: all tables sizing sizing-install netlists layout geometry op predict benches test bench check signoff
 
 all: tables sizing netlists layout
 
@@ -57,6 +57,11 @@ bench: tables
 op: netlists
 	tclsh benches/tia/run_op.tcl tt ss_cold_low ss_hot_low ff_cold_high ff_hot_high
 
+# the tables are not a prerequisite, because a patched table writer would
+# remake all ten; a missing table fails the proof
+predict: netlists
+	tclsh bin/casmire predict tia
+
 benches: netlists
 	tclsh benches/tia/run_benches.tcl
 
@@ -70,6 +75,7 @@ check:
 	stage "tables"; $(MAKE) --no-print-directory -j$(JOBS) tables || status=1; \
 	if [ $$status = 0 ]; then stage "unit tests"; $(MAKE) --no-print-directory test || status=1; fi; \
 	if [ $$status = 0 ]; then stage "build"; $(MAKE) --no-print-directory -j$(JOBS) all || status=1; fi; \
+	if [ $$status = 0 ]; then stage "prediction proof"; $(MAKE) --no-print-directory predict || status=1; fi; \
 	if [ $$status = 0 ]; then stage "guard ring"; $(MAKE) --no-print-directory geometry || status=1; fi; \
 	if [ $$status = 0 ]; then stage "signoff run tia"; $(MAKE) --no-print-directory signoff || status=1; fi; \
 	stage "end"; echo "signoff/pending:"; cat signoff/pending; exit $$status

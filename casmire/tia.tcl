@@ -15,7 +15,7 @@ namespace eval ::casmire::tia {
     # devices that are not meant to be saturated, with the reason
     variable unsaturated {
         Mq1 "the triode level shift of the cascode bias"
-        Msd "the start-up detector switch, off once the bias has started"
+        Msd "the start-up detector, in triode by design once the bias has started, holding the pull-down gates near vss"
         Msu1 "a start-up pull-down, off once the bias has started"
         Msu2 "a start-up pull-down, off once the bias has started"
         MD1 "a dummy of the input pair, every terminal on vss"
@@ -349,6 +349,12 @@ proc ::casmire::tia::common_mode {context vcm vcmfb {start {}}} {
         i_md $id i_ma $ia i_mb $ib i_ct $ict vsg_lm $vsg_lm vsg_lb $vsg_lb]
 }
 
+# at a trial voltage of su, the detector's current less the pull-up's
+proc ::casmire::tia::Detector {context vsg vsense su} {
+    set vdd [dict get $context vdd]
+    return [expr {[current $context Msd $vsense $su 0] - [current $context Mpu $vsg [expr {$vdd - $su}] 0]}]
+}
+
 # the DC operating point of the block at one corner
 proc ::casmire::tia::operating_point {context} {
     set design [dict get $context design]
@@ -397,7 +403,9 @@ proc ::casmire::tia::operating_point {context} {
     if {!$done} { error "[dict get $context name]: the output common mode does not settle (last error [format %.1f [expr {$error * 1e3}]] mV)" }
 
     # start-up path, held off by the detector
-    set su 0.02
+    # the detector Msd sinks the pull-up's current in triode, which sets su
+    set su [rising [list ::casmire::tia::Detector $context [dict get $bias vsg_pd] [dict get $loop vsense]] \
+        0.0 [expr {$vdd - 0.05}]]
     set pull [current $context Mpu [dict get $bias vsg_pd] [expr {$vdd - $su}] 0]
 
     set nodes [dict merge $bias $core $loop [dict create vdd $vdd vgs_ref $vgs_ref su $su]]

@@ -109,9 +109,14 @@ Findings of the first review
        at the stored sizes and voltages. The fault swaps the data under an
        intact header and must produce miss lines. A header with swapped
        names is refused by the reader, which a separate test checks.
-     - In part. The reader test is built: tests/table.test holds that a
-       header naming gm before id is refused. The [[fault]] entry
-       swapped_table_columns is not built yet (casmire:predict:tia).
+     - The [[fault]] entry swapped_table_columns of signoff/tia.toml
+       remakes the tt NMOS table with the id and gm data exchanged under an
+       intact header, and ``bin/casmire predict tia`` fails on it with miss
+       lines at tt (signoff run of 2026-12-20). tests/predict.test holds
+       the proof's limits, its floor for devices that are off, its reading
+       of signoff/pending and one prediction against a direct lookup in the
+       table. tests/table.test holds that a header naming gm before id is
+       refused.
    * - 7
      - The phase margin at ff_cold_high came out near 53 deg. The check
        used typical values (25 mS, 79 pF), while that corner has gm of 30 to
@@ -629,9 +634,9 @@ its figures are in doc/tia.md.
        finger carries 5 % more current per um at L = 0.13 um.
      - medium
      - The tool writes every MOS in fingers of 5 um.
-     - design/tia/sizing.tcl (every MOS has w a multiple of 5 um over ng).
-       The device-by-device proof waits for ``casmire predict``
-       (casmire:predict:tia).
+     - design/tia/sizing.tcl (every MOS has w a multiple of 5 um over ng),
+       and ``bin/casmire predict tia``, which holds every device against the
+       operating point at the five corners (doc/tia.md).
    * - 23 (20)
      - Even after four changes the phase margin stayed under 55 deg at four
        corners, because Gm at ff_cold_high is 1.6 times that at ss_hot_low

@@ -93,14 +93,14 @@ set voltages {
         Mn2 {vgs 0.3509 vds 0.3644 vsb 0.2462}
         Mpd {vgs 0.4865 vds 0.4865 vsb 0.0000}
         Mps {vgs 0.4865 vds 0.6029 vsb 0.0000}
-        Mpu {vgs 0.4865 vds 1.1800 vsb 0.0000}
+        Mpu {vgs 0.4865 vds 1.1975 vsb 0.0000}
         Mpv {vgs 0.4865 vds 0.5897 vsb 0.0000}
         Mq1 {vgs 0.6681 vds 0.2305 vsb 0.0000}
         Mq2 {vgs 0.4377 vds 0.4377 vsb 0.2305}
         Mr {vgs 0.3307 vds 0.3307 vsb 0.0000}
-        Msd {vgs 0.6106 vds 0.0200 vsb 0.0000}
-        Msu1 {vgs 0.0200 vds 0.7318 vsb 0.0000}
-        Msu2 {vgs 0.0200 vds 0.7318 vsb 0.0000}
+        Msd {vgs 0.6106 vds 0.0025 vsb 0.0000}
+        Msu1 {vgs 0.0025 vds 0.7318 vsb 0.0000}
+        Msu2 {vgs 0.0025 vds 0.7318 vsb 0.0000}
         Mta {vgs 0.3307 vds 0.3136 vsb 0.0000}
         Mtb {vgs 0.3307 vds 0.3043 vsb 0.0000}
         Mv {vgs 0.3316 vds 0.3316 vsb 0.2786}
@@ -138,14 +138,14 @@ set voltages {
         Mn2 {vgs 0.4277 vds 0.4633 vsb 0.2367}
         Mpd {vgs 0.5465 vds 0.5465 vsb 0.0000}
         Mps {vgs 0.5465 vds 0.4156 vsb 0.0000}
-        Mpu {vgs 0.5465 vds 1.0600 vsb 0.0000}
+        Mpu {vgs 0.5465 vds 1.0784 vsb 0.0000}
         Mpv {vgs 0.5465 vds 0.3916 vsb 0.0000}
         Mq1 {vgs 0.6991 vds 0.1921 vsb 0.0000}
         Mq2 {vgs 0.5070 vds 0.5070 vsb 0.1921}
         Mr {vgs 0.3931 vds 0.3931 vsb 0.0000}
-        Msd {vgs 0.7000 vds 0.0200 vsb 0.0000}
-        Msu1 {vgs 0.0200 vds 0.5473 vsb 0.0000}
-        Msu2 {vgs 0.0200 vds 0.5473 vsb 0.0000}
+        Msd {vgs 0.7000 vds 0.0016 vsb 0.0000}
+        Msu1 {vgs 0.0016 vds 0.5473 vsb 0.0000}
+        Msu2 {vgs 0.0016 vds 0.5473 vsb 0.0000}
         Mta {vgs 0.3931 vds 0.2947 vsb 0.0000}
         Mtb {vgs 0.3931 vds 0.2814 vsb 0.0000}
         Mv {vgs 0.4239 vds 0.4239 vsb 0.2645}
@@ -183,14 +183,14 @@ set voltages {
         Mn2 {vgs 0.3403 vds 0.3483 vsb 0.2431}
         Mpd {vgs 0.4783 vds 0.4783 vsb 0.0000}
         Mps {vgs 0.4783 vds 0.4966 vsb 0.0000}
-        Mpu {vgs 0.4783 vds 1.0600 vsb 0.0000}
+        Mpu {vgs 0.4783 vds 1.0761 vsb 0.0000}
         Mpv {vgs 0.4783 vds 0.4880 vsb 0.0000}
         Mq1 {vgs 0.6880 vds 0.2683 vsb 0.0000}
         Mq2 {vgs 0.4196 vds 0.4196 vsb 0.2683}
         Mr {vgs 0.3306 vds 0.3306 vsb 0.0000}
-        Msd {vgs 0.5915 vds 0.0200 vsb 0.0000}
-        Msu1 {vgs 0.0200 vds 0.6160 vsb 0.0000}
-        Msu2 {vgs 0.0200 vds 0.6160 vsb 0.0000}
+        Msd {vgs 0.5915 vds 0.0039 vsb 0.0000}
+        Msu1 {vgs 0.0039 vds 0.6160 vsb 0.0000}
+        Msu2 {vgs 0.0039 vds 0.6160 vsb 0.0000}
         Mta {vgs 0.3306 vds 0.3208 vsb 0.0000}
         Mtb {vgs 0.3306 vds 0.3093 vsb 0.0000}
         Mv {vgs 0.3044 vds 0.3044 vsb 0.2876}
@@ -228,14 +228,14 @@ set voltages {
         Mn2 {vgs 0.3425 vds 0.3560 vsb 0.2530}
         Mpd {vgs 0.4654 vds 0.4654 vsb 0.0000}
         Mps {vgs 0.4654 vds 0.7245 vsb 0.0000}
-        Mpu {vgs 0.4654 vds 1.3000 vsb 0.0000}
+        Mpu {vgs 0.4654 vds 1.3181 vsb 0.0000}
         Mpv {vgs 0.4654 vds 0.7087 vsb 0.0000}
         Mq1 {vgs 0.6297 vds 0.2054 vsb 0.0000}
         Mq2 {vgs 0.4243 vds 0.4243 vsb 0.2054}
         Mr {vgs 0.3166 vds 0.3166 vsb 0.0000}
-        Msd {vgs 0.6090 vds 0.0200 vsb 0.0000}
-        Msu1 {vgs 0.0200 vds 0.8775 vsb 0.0000}
-        Msu2 {vgs 0.0200 vds 0.8775 vsb 0.0000}
+        Msd {vgs 0.6090 vds 0.0019 vsb 0.0000}
+        Msu1 {vgs 0.0019 vds 0.8775 vsb 0.0000}
+        Msu2 {vgs 0.0019 vds 0.8775 vsb 0.0000}
         Mta {vgs 0.3166 vds 0.3104 vsb 0.0000}
         Mtb {vgs 0.3166 vds 0.3042 vsb 0.0000}
         Mv {vgs 0.3341 vds 0.3341 vsb 0.2772}
@@ -273,14 +273,14 @@ set voltages {
         Mn2 {vgs 0.2553 vds 0.2393 vsb 0.2418}
         Mpd {vgs 0.3920 vds 0.3920 vsb 0.0000}
         Mps {vgs 0.3920 vds 0.8229 vsb 0.0000}
-        Mpu {vgs 0.3920 vds 1.3000 vsb 0.0000}
+        Mpu {vgs 0.3920 vds 1.3154 vsb 0.0000}
         Mpv {vgs 0.3920 vds 0.8233 vsb 0.0000}
         Mq1 {vgs 0.6098 vds 0.2768 vsb 0.0000}
         Mq2 {vgs 0.3330 vds 0.3330 vsb 0.2768}
         Mr {vgs 0.2548 vds 0.2548 vsb 0.0000}
-        Msd {vgs 0.4811 vds 0.0200 vsb 0.0000}
-        Msu1 {vgs 0.0200 vds 0.9499 vsb 0.0000}
-        Msu2 {vgs 0.0200 vds 0.9499 vsb 0.0000}
+        Msd {vgs 0.4811 vds 0.0046 vsb 0.0000}
+        Msu1 {vgs 0.0046 vds 0.9499 vsb 0.0000}
+        Msu2 {vgs 0.0046 vds 0.9499 vsb 0.0000}
         Mta {vgs 0.2548 vds 0.3258 vsb 0.0000}
         Mtb {vgs 0.2548 vds 0.3226 vsb 0.0000}
         Mv {vgs 0.2137 vds 0.2137 vsb 0.2831}

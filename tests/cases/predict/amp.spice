@@ -1,0 +1,6 @@
+** the devices of sizing.tcl
+.subckt tia out in vdd vss
+XMn out in vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=3
+XMp out in vdd vdd sg13_lv_pmos w=20u l=1u ng=4 m=1
+XR1 out in vss rppd w=1u l=10u m=1 b=0
+.ends

@@ -1,0 +1,5 @@
+** Mp of sizing.tcl is missing
+.subckt tia out in vdd vss
+XMn out in vss vss sg13_lv_nmos w=10u l=0.5u ng=2 m=3
+XR1 out in vss rppd w=1u l=10u m=1 b=0
+.ends

@@ -14,8 +14,9 @@ The device tables are built from ngspice sweeps of the kit's models and read by 
 | `make tables` | Builds the ten gm/ID tables only (build times in doc/tables.md) |
 | `make bench` | Prints the table build, load and lookup times, the memory of one sizing's tables and the sizing time |
 | `make op` | Runs the operating point of the TIA schematic at the five locked corners and holds every device's saturation margin |
+| `make predict` | Runs `bin/casmire predict tia`, which looks up every MOS of design/tia/sizing.tcl in the tables and compares ID, gm and gds with an ngspice op at the five locked corners (doc/tia.md); `make check` runs it after the build |
 | `make benches` | Simulates the sized TIA (Zin, noise, supply, loop gain, transconductance) at the five locked corners into build/benches/tia/figures.tcl; `tclsh benches/tia/compare.tcl` then holds the tool's predictions against them |
-| `make check` | Builds the tables, runs the unit tests, `make`, the guard-ring check and `signoff run signoff/tia.toml`, then prints signoff/pending |
+| `make check` | Builds the tables, runs the unit tests, `make`, the prediction proof, the guard-ring check and `signoff run signoff/tia.toml`, then prints signoff/pending |
 
 `make check` is the test command, and CI (.ci/run) runs nothing else. The unit tests end with a line `N passed, N failed`. A failing case listed in tests/misses.txt is reported but does not fail the run.
 

@@ -99,3 +99,33 @@ Away from the binding corners the model is less close: Zin at ff_hot_high is pre
 ## Operating point
 
 benches/tia/op.sp feeds the block from vdd and iref (20 uA times iref_scale) with the inputs open and prints the output common mode, VCM, the supply current, the half-circuit transconductance and the saturation margin (VDS less the model's saturation voltage) of every transistor of the netlist. `make op` runs it at the five locked corners through benches/tia/run_op.tcl, which takes the devices not held to 50 mV from design/tia/choices.tcl and casmire/tia.tcl.
+
+## Prediction proof
+
+`bin/casmire predict tia` holds the tool's device model against ngspice, and `make check` runs it (`make predict`) after the build. It reads design/tia/sizing.tcl and looks up ID, gm and gds of every MOS afresh in build/tables, at its W times m, its L and the terminal voltages that the tool stored for each locked corner, in the table of the corner's process at the corner's temperature. No figure stored at sizing time and no simulated voltage enters a prediction. benches/tia/op.sp is then run on build/netlist/tia.spice at each of the five locked corners, and the command prints every device at every corner with its predicted and simulated values and their errors, followed by the median and the largest error of each quantity, once over every device and once without the listed ones.
+
+| Rule | Value |
+| --- | --- |
+| Miss in ID or gm | more than 5 % from the simulated value |
+| Miss in gds | more than 20 % from the simulated value |
+| Device off | predicted and simulated ID both under 10 nA; shown as off and not compared. A device with only one of the two under 10 nA is compared as any other. |
+| Netlist | must exist and be newer than design/tia/*.sch, design/tia/*.sym and design/xschemrc, or the command fails and asks for `make netlists` |
+| Operating point | an op that ngspice reaches only through its transient fallback fails the command, because a short transient need not end at the DC point |
+
+A miss whose cause is known and harmless to the design is listed in signoff/pending as casmire:predict:tia:INSTANCE with its reason. The row covers the instance at every corner. Its misses are printed as listed, followed by the reason, and do not fail the command. A listed instance that misses at no corner fails it, so that the row is removed. Every other miss, and every input that cannot be read, makes the command exit 1.
+
+The run of 2026-12-20 (`bin/casmire predict tia`, after the tool solves the start-up node su) compared 189 devices and corners. 26 were off: the four dummies of tia_pair at every corner, and Msu1 and Msu2 at tt, ss_cold_low and ff_cold_high. The goals are a median under 2 % for ID and gm and under 10 % for gds.
+
+| Quantity | Median | Largest | Largest without the listed devices |
+| --- | --- | --- | --- |
+| ID | 0.04 % | -1.60 % (Msd, tt) | +0.56 % (Msu1, ss_hot_low) |
+| gm | 0.10 % | +7.03 % (Msd, ss_cold_low) | -0.58 % (Mcb1, ff_hot_high) |
+| gds | 0.18 % | -4.26 % (Mcb1, ff_hot_high) | -4.26 % (Mcb1, ff_hot_high) |
+
+| Listed | Corners | Cause |
+| --- | --- | --- |
+| Msd | all five | The start-up detector sits in deep triode at VDS of 1.6 to 4.6 mV, between the tables' first two VDS points (0 and 40 mV), where its gm is interpolated linearly: 5.4 to 7.0 % high while its ID is within 1.6 %. No figure of the design uses its gm. |
+
+Mcb1 and Mcb2, below saturation at ff_hot_high, are within 0.6 % in ID and gm and 4.3 % in gds. The triode level shift Mq1 is within 1.1 % at every corner.
+
+The fault swapped_table_columns of signoff/tia.toml remakes the tt NMOS table with its id and gm data exchanged under the intact header. The reader loads that table, and the proof fails with 38 miss lines at tt (`signoff run signoff/tia.toml --only faults`, 2026-12-20).
