@@ -284,18 +284,20 @@ test loop-no-crossing {a loop gain below 0 dB everywhere leaves no crossing and 
     list $status [string match "loop: ngspice: Error: measure*diff_ugf*" $last]
 } -result {1 1}
 
-test loop-positive {positive feedback fails on the phase at 1 kHz} -body {
-    refusal positive
-} -result {1 {loop: the differential loop gain at 1 kHz is not positive (phase 179.7 deg): positive feedback, a probe the wrong way round or a pole below 1 kHz}}
+test loop-positive {positive feedback withholds the loop's figures on the phase at 1 kHz} -body {
+    lassign [bench positive] status figures last
+    list $status [dict exists $figures pm_deg] [dict exists $figures dc_gain_db] $last
+} -result {0 0 0 {withheld: the differential loop gain at 1 kHz is not positive (phase 179.7 deg): positive feedback, a probe the wrong way round or a pole below 1 kHz}}
 
 test loop-phase-inside {a loop at -88 deg at 1 kHz is measured} -body {
     lassign [bench slow_88] status figures
     list $status [expr {[dict get $figures pm_deg] > 0}]
 } -result {0 1}
 
-test loop-phase-past {a loop at -92 deg at 1 kHz fails} -body {
-    refusal slow_92
-} -result {1 {loop: the differential loop gain at 1 kHz is not positive (phase -92.0 deg): positive feedback, a probe the wrong way round or a pole below 1 kHz}}
+test loop-phase-past {a loop at -92 deg at 1 kHz has its figures withheld} -body {
+    lassign [bench slow_92] status figures last
+    list $status [dict exists $figures pm_deg] $last
+} -result {0 0 {withheld: the differential loop gain at 1 kHz is not positive (phase -92.0 deg): positive feedback, a probe the wrong way round or a pole below 1 kHz}}
 
 test loop-slow-hand {the two slow cells straddle -90 deg at 1 kHz by hand} -body {
     lmap values [list [dict merge $ideal {gm1 1e-3 c1 15.370e-9 co 3.3699e-9}] \

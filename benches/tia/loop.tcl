@@ -345,13 +345,16 @@ proc ::casmire::loop::options {arguments} {
     return $values
 }
 
+# A loop whose gain at 1 kHz is not positive has its figures withheld, so
+# that its rows are left unmeasured, while the other loop's figures still
+# count; a failed simulation or surgery exits non-zero.
 proc ::casmire::loop::main {arguments} {
     set values [options $arguments]
     set surgery [surgery [dict get $values -netlist]]
     foreach line [dict get $surgery report] { puts "broken $line" }
     lassign [run $surgery [dict get $values -header] [dict get $values -dir]] figures problems
     dict for {name value} $figures { puts "$name = [format %.6g $value]" }
-    if {[llength $problems] > 0} { error [join $problems "\nloop: "] }
+    foreach problem $problems { puts "withheld: $problem" }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -62,7 +62,7 @@ The search takes every combination of the values in choices.tcl (mirrored-half f
 
 Two of the tool's margins are held in a weaker form, and both stay in signoff/pending under casmire:sizing:tia. The cascode under each mirror diode shares the diode's VSG with it. At the hot corners that VSG is less than both saturation voltages and 100 mV for every mirror size that leaves headroom at ss_hot_low, so Mcb1 and Mcb2 are 36 mV above saturation at ss_hot_low and leave it at ff_hot_high (-68 mV), where the mirror ratio falls at a corner where Zin does not bind. Diode-connected devices cannot leave saturation, but in weak inversion at 125 C the model's vdss comes within 50 mV of their VGS, so they are held only above it.
 
-With the input pair at a quarter of its width the tool predicts 107.5 ohm at ss_hot_low and 105.7 ohm at ff_hot_high, so the fault quarter_input_pair breaks the Zin row in the prediction.
+With the input pair at a quarter of its width the tool predicts 107.5 ohm at ss_hot_low and 105.7 ohm at ff_hot_high, so the fault quarter_input_pair breaks the Zin row in the prediction. The fault run of signoff gives 104.9 ohm at ss_hot_low (section Planted fault quarter_input_pair).
 
 A sizing took 21 to 24 s after the tables loaded in 2.4 s (2026-12-20), against the goal of 10 s.
 
@@ -80,7 +80,15 @@ A sizing took 21 to 24 s after the tables loaded in 2.4 s (2026-12-20), against 
 | idd_ma | 3 max | 2.725 | 2.559 | 2.672 | 2.803 | 2.885 |
 | gm_half_ms | | 34.4 | 40.2 | 25.0 | 45.1 | 28.7 |
 
-The loop bench refuses the common-mode figure at every corner: the return ratio of the common-mode loop, broken at the sink gates, is negative at 1 kHz (28.7 dB at -180 deg at tt). With the common-mode feedback broken, a second common-mode loop through RF and the tails has a gain above one: a rise of the output common mode lifts the inputs and the tails, and the mirrored tail's extra current reaches the outputs three times over while the direct tail's takes it back only twice. The closed loop settles. char/probes/tia_cm_step.sp steps 20 uA into each output for 2 us at ff_cold_high; the common mode moves 8.1 mV, returns to its operating point and undershoots by 2.2 mV after the step (2026-12-20). The phase margin of such a loop is not read off the crossing alone, so tia:spec:cm_phase_margin stays open.
+The loop bench withholds the common-mode figure at every corner, and prints the differential one. The return ratio of the common-mode loop, broken at the sink gates, is negative at 1 kHz (28.7 dB at -180 deg at tt, crossing 0 dB once at 14.2 MHz at -113 deg). With the common-mode feedback broken, a second common-mode loop through RF and the tails has a gain above one: a rise of the output common mode lifts the inputs and the tails, and the mirrored tail's extra current reaches the outputs three times over while the direct tail's takes it back only twice. Broken at the sink gates, the loop therefore has a pole in the right half plane, and its crossing alone does not give a margin. Three other runs of 2026-12-20 show that the closed loop is stable:
+
+| Run | Result |
+| --- | --- |
+| char/probes/tia_cm_step.sp, 20 uA into each output for 2 us at ff_cold_high | the common mode moves 8.1 mV, returns to its operating point and undershoots by 2.2 mV |
+| the common-mode loop through RF probed with the CMFB open for AC only (1 GH and 1 F at the sink gates), tt | return ratio -6.93 at 1 kHz, one crossing at 1.04 MHz, one clockwise encirclement of -1: exactly one right-half-plane pole with the CMFB broken, which the sink-gate return ratio's one anticlockwise encirclement removes |
+| both common-mode loops broken together at the output drains, five corners | 39.8 to 47.0 dB at 1 kHz and 81.8 to 88.7 deg of phase margin (81.8 deg at ff_hot_high) |
+
+The plan names the sink gates as the break, so tia:spec:cm_phase_margin stays open until the break at the output drains is reviewed.
 
 ## Predicted against simulated
 
@@ -129,3 +137,72 @@ The run of 2026-12-20 (`bin/casmire predict tia`, after the tool solves the star
 Mcb1 and Mcb2, below saturation at ff_hot_high, are within 0.6 % in ID and gm and 4.3 % in gds. The triode level shift Mq1 is within 1.1 % at every corner.
 
 The fault swapped_table_columns of signoff/tia.toml remakes the tt NMOS table with its id and gm data exchanged under the intact header. The reader loads that table, and the proof fails with 38 miss lines at tt (`signoff run signoff/tia.toml --only faults`, 2026-12-20).
+
+## Sign-off benches
+
+signoff/tia.toml runs the benches of benches/tia at the five locked corners, each feeding the block from {vdd} and iref from a current source of 20 uA times iref_scale. The TIA has no layout yet, so signoff simulates the schematic netlist. Each row then gives two items: the row itself, which fails because the layout is missing and stays in signoff/pending, and ROW/schematic, which holds the schematic to the limit.
+
+| Bench | Deck | Stimulus | Prints | Row |
+| --- | --- | --- | --- | --- |
+| zin | zin.sp | AC current source between inp and inn, DC open | zin_100k_ohm, zin_20m_ohm, zin_ratio_db | zin_100k, zin_ratio |
+| noise | noise.sp | .noise of v(inp,inn) with the same current source as input, at 10 MHz | vn_10m_nv (open-circuit voltage at the port) | noise_10m |
+| supply | supply.sp | op | idd_ma (vdd current, which includes iref because its source hangs from vdd) | supply_current |
+| startup | startup.sp | three start-up cases, below | started, settle_us, with idd_op_ma, the per-case figures and the largest deviations | starts |
+| loop | loop.tcl (command bench) | Tian's probe at the RF and Cf output terminals and at the sink gates | dc_gain_db, pm_deg, ugf_mhz; cm_pm_deg only where the common-mode return ratio is positive at 1 kHz | dc_gain, phase_margin, cm_phase_margin |
+| offset | offset.sp | op with the inputs open, 40 mismatch samples at tt with fixed seeds | vos_mv, the differential output, which equals the input offset | offset_3sigma (stretch) |
+
+The run of `signoff run signoff/tia.toml` on 2026-12-20 met these rows on the schematic, with the same figures as `make benches` above: Zin 85.4 ohm and ratio 22.0 dB at ss_hot_low, noise 3.43 nV/rtHz at ss_hot_low, supply 2.885 mA at ff_hot_high, gain 56.4 dB at ss_hot_low, phase margin 59.8 deg at ff_hot_high, and started = 1 at all five corners. cm_phase_margin is not measured (above). The offset of 40 samples at tt has a mean of -0.03 mV and a sigma of 0.68 mV, so the 3-sigma bounds are -2.06 and +1.99 mV against the stretch row's 10 mV; all 40 values differ, and a second run gave the same values. tests/offset.test holds the offset bench against a known input offset without mismatch: 2 mV in series with one input moves vos_mv by 1.998 mV, with the sign of the side it is on.
+
+### Start-up
+
+startup.sp holds four instances of tia in one transient of 150 us with Gear integration. A reference instance at the settled supply gives the operating point (op, with the reference's outputs and inputs set near VCM), and the other three are the cases.
+
+| Case | Supply | Reference current | Window (last 10 us) |
+| --- | --- | --- | --- |
+| 1 | ramped from 0 in 1 us | present | 41 to 51 us |
+| 2 | ramped from 0 in 100 us | present | 140 to 150 us |
+| 3 | settled from the start | 0 until 10 us, full at 10.1 us, outputs held at 0 V by 10 ohm switches until then | 50.1 to 60.1 us |
+
+Each case runs to 50 us after the end of its ramp or step. started is 1 only when, in every case's window, the output common mode stays within 20 mV of the reference's and each of the seven bias nets (iref, vbp, vbpc, vbnc, vcm, vr and vcmfb) within 10 mV of its own, and the reference draws more than 1 mA. Every net that a mirror or a loop sets is compared, not only vcm, vbpc and vbnc: in the copy held off at ss_cold_low described below, those three stayed within 12 uV of the operating point in case 1, and of the bias nets only vcmfb moved, by 320 mV. With the core off only the bias branches draw current: 0.246 mA in a copy held off at ss_cold_low, and 0.34 to 0.37 mA as the operating point's supply less its core at the five corners. The live operating point draws 2.56 to 2.88 mA, so 1 mA lies a factor of about 2.5 from both. settle_us is the largest of the three settling times, each counted from the end of the ramp or step to the last time any compared net was out of its band. A transient that stops before 150 us prints an error line instead of started, so the run fails. Trapezoidal integration stopped with too small a step at 13 us on a copy without the start-up path at tt, and Gear is used for that reason.
+
+When the layout exists, the seven bias nets must be labelled in the top cell, because signoff probes only labelled nets under a layout fault.
+
+The signoff run of 2026-12-20 gave the following. In every window the common mode and the bias nets stayed within 10 nV of the operating point.
+
+| Corner | idd_op_ma | Case 1 settling (us) | Case 2 settling (us) | Case 3 settling (us) | started |
+| --- | --- | --- | --- | --- | --- |
+| tt | 2.725 | 0 | 0 | 0.346 | 1 |
+| ss_cold_low | 2.559 | 0 | 0 | 0.396 | 1 |
+| ss_hot_low | 2.672 | 0.006 | 0 | 0.429 | 1 |
+| ff_cold_high | 2.803 | 0 | 0 | 0.321 | 1 |
+| ff_hot_high | 2.885 | 0 | 0 | 0.407 | 1 |
+
+The ramps end with the block already at its operating point, and the late reference sets the settling time. On a copy of the netlist without the pull-downs Msu1 and Msu2, the same deck (run through casmire/bench.tcl on 2026-12-20) gave started = 0 at ss_cold_low, where the outputs stayed 636 to 689 mV below the operating point in all three cases, the bias nets up to 326 mV away, and each case drew 0.246 mA in its window (read with lines added to the deck for that run). The copy started by leakage at the other four corners, with case 3 settling in 3.3 us at tt, 1.0 us at ss_hot_low, 11.8 us at ff_cold_high and 0.35 us at ff_hot_high. tests/benches.test runs both netlists at ss_cold_low.
+
+### Hand calculations
+
+tests/benches.test runs the decks at tt through casmire/bench.tcl and compares each figure with a calculation from the operating point and the passives of the netlist at the corner (casmire/passive.tcl). The run of 2026-12-20 gave:
+
+| Figure | Calculation | By hand | Simulated | Bound |
+| --- | --- | --- | --- | --- |
+| zin_100k_ohm | 2 (RF + Zo) / (1 + Gm Zo) with Zo = Ro in parallel with Co | 60.86 ohm | 60.91 ohm | 3 % |
+| vn_10m_nv | drain noise of the input halves, mirrors and sinks over Gm, and both RF through RF \|\| Cf over 1 + Gm Zo | 2.37 nV/rtHz | 2.32 nV/rtHz | ratio 0.8 to 1.25 |
+| idd_ma | core (tails and sinks) plus iref plus the seven bias branches | 2.72484 mA | 2.72485 mA | 1 % |
+
+The Zin calculation takes Gm = 34.43 mS from the gm bench, the loop gain of 60.96 dB from the loop bench (Ro = A / Gm = 32.4 kohm), RF = 1327 ohm and Co = 2 C2 + C3 = 152.1 pF. Without Co it gives 60.41 ohm. Half the simulated figure, which is what one input against ground would read, fails the comparison, and so does twice the figure. In the noise calculation each device's drain noise (sid at the operating point) reaches the differential output current once, or three times through the 1:3 mirrors for M1b, M2b, M3b and M4b, and is referred to the input by the same Gm. The devices give 1.87 nV/rtHz (the input halves alone 1.25 nV/rtHz) and the two RF 1.45 nV/rtHz. The input capacitance and the fall of Gm above 100 kHz are left out, so the bound is wide, but the simulated figure times 2, 1/2, the square root of 2 or its inverse fails it. The supply bound fails at twice the figure and for the core alone. The branch currents summed here are the ones that tests/tia_op.test holds to their mirrored share of iref.
+
+### Planted fault quarter_input_pair
+
+tests/faults/quarter_input_pair.patch divides the width and the finger count of M1a, M1b, M2a and M2b by four in design/tia/sizing.tcl and design/tia/tia_pair.sch. Its build is `make netlists layout`, which remakes both netlists and the tia_pair layout from those files and does not reach the sizing rule, so the patched sizes stay in the copy. The entry names fails = "spec:zin_100k", and signoff runs that row alone on the patched copy. While the layout is missing, the fault is caught on the item zin_100k/schematic, which passes on the clean design.
+
+In the signoff run of 2026-12-20 the fault was caught at ss_hot_low, the one corner where the row is missed:
+
+| Corner | Predicted by the tool (ohm) | Fault run (ohm) |
+| --- | --- | --- |
+| tt | | 76.9 |
+| ss_cold_low | | 68.9 |
+| ss_hot_low | 107.5 | 104.9 |
+| ff_cold_high | | 60.1 |
+| ff_hot_high | 105.7 | 90.2 |
+
+At ss_hot_low the prediction is 2.5 % above the fault run. At ff_hot_high it is 17 % high, about as much as for the clean design (84.2 against 72.7 ohm).
