@@ -5,6 +5,8 @@ namespace eval ::casmire::size {
     variable choice_names {topology mirror_ratio finger wiring_farad length search density compensation margins saturation_exceptions diodes fixed common_mode}
     variable search_names {mirrored_fingers split mirrored_tail tail_voltage mirror_density}
     variable reference 20e-6
+    # the search entries that set the supply current
+    variable group_keys {split mirrored_tail tail_voltage}
 }
 
 # choices
@@ -246,7 +248,13 @@ proc ::casmire::size::evaluate {spec choices tables design corner} {
 # and the first one whose every predicted row holds at every corner, with
 # some compensation, is taken. Candidates that fail count against the row and
 # corner that ruled them out.
+# The supply is set by the tails and the drop across Rv, and the input width
+# and the mirror density move it by a few tenths of a percent, so each group
+# of equal split, tail and drop is ranked by the supply of its first member.
+# Every candidate within 0.5 % of the first one met is tried as well, and
+# the least supply of those met is taken.
 proc ::casmire::size::search {spec choices tables {report stdout}} {
+    variable group_keys
     set corners [dict get $spec corners]
     set checks [checks $spec $choices]
     set saturation [dict get $choices margins saturation]
@@ -257,27 +265,43 @@ proc ::casmire::size::search {spec choices tables {report stdout}} {
     set ranked {}
     set reasons [dict create]
     set best [dict create]
-    foreach candidate [candidates [dict get $choices search]] {
-        if {[catch {
-            set design [design $choices $candidate $first]
-            lassign [evaluate $spec $choices $tables $design $supply_corner] context op
-            lappend ranked [list [dict get $op supply] $candidate]
-        } message]} {
-            Count reasons best "operating point" [dict get $supply_corner name] "" $message
+    set groups [dict create]
+    set all [candidates [dict get $choices search]]
+    foreach candidate $all {
+        set key [lmap name $group_keys {dict get $candidate $name}]
+        if {![dict exists $groups $key]} {
+            if {[catch {
+                set design [design $choices $candidate $first]
+                lassign [evaluate $spec $choices $tables $design $supply_corner] context op
+                dict set groups $key [dict get $op supply]
+            } message]} {
+                Count reasons best "operating point" [dict get $supply_corner name] "" $message
+                continue
+            }
         }
+        lappend ranked [list [dict get $groups $key] $candidate]
     }
     set ranked [lsort -real -index 0 $ranked]
-    puts $report [format "%d candidates, %d with an operating point at %s" \
-        [llength [candidates [dict get $choices search]]] [llength $ranked] [dict get $supply_corner name]]
+    puts $report [format "%d candidates in %d groups, %d ranked by the supply at %s" \
+        [llength $all] [dict size $groups] [llength $ranked] [dict get $supply_corner name]]
 
+    set chosen ""
+    set bound ""
     foreach entry $ranked {
-        set candidate [lindex $entry 1]
+        lassign $entry rank candidate
+        if {$bound ne "" && $rank > $bound} break
         set result [Try $spec $choices $tables $candidate $checks $saturation]
-        if {[dict get $result status] eq "met"} {
-            return [dict merge $result [dict create reasons $reasons tried [llength $ranked]]]
+        if {[dict get $result status] ne "met"} {
+            lassign [dict get $result failure] row corner value
+            Count reasons best $row $corner $value ""
+            continue
         }
-        lassign [dict get $result failure] row corner value
-        Count reasons best $row $corner $value ""
+        set supply [dict get $result corners [dict get $supply_corner name] figures idd_ma]
+        if {$chosen eq "" || $supply < [lindex $chosen 0]} { set chosen [list $supply $result] }
+        if {$bound eq ""} { set bound [expr {$rank * 1.005}] }
+    }
+    if {$chosen ne ""} {
+        return [dict merge [lindex $chosen 1] [dict create reasons $reasons tried [llength $ranked]]]
     }
     return [dict create status unmet reasons $reasons best $best tried [llength $ranked]]
 }
@@ -330,12 +354,21 @@ proc ::casmire::size::Try {spec choices tables candidate checks saturation} {
         }
         lappend points $corner $result
     }
+    # the corner that refused the last compensation is tried first
     set failure ""
+    set first_corner ""
     foreach compensation $options {
         set design [design $choices $candidate $compensation]
         set all [dict create]
         set failure ""
-        foreach {corner result} $points {
+        set order $points
+        if {$first_corner ne ""} {
+            set index [lsearch -exact [dict keys $points] $first_corner]
+            if {$index >= 0} {
+                set order [concat [list $first_corner [dict get $points $first_corner]] [dict remove $points $first_corner]]
+            }
+        }
+        foreach {corner result} $order {
             lassign $result context op
             dict set context design $design
             if {[catch {::casmire::tia::figures $context $op} figures]} {
@@ -345,6 +378,7 @@ proc ::casmire::size::Try {spec choices tables candidate checks saturation} {
             set miss [failed $checks $figures $saturation]
             if {$miss ne ""} {
                 set failure [list [lindex $miss 0] [dict get $corner name] [lindex $miss 1]]
+                set first_corner $corner
                 break
             }
             dict set all [dict get $corner name] [dict create figures $figures op $op]

@@ -197,8 +197,9 @@ Findings of the first review
        The search is kept to a few hundred candidates with closed forms.
      - In part. ``make tables`` writes a binary form of each table, which
        loads in 0.4 s; the six tables of a sizing loaded in 2.4 s and held
-       0.36 GB (2026-12-20). The search ranks 144 candidates and took 21 s
-       after loading, which misses the 10 s goal (casmire:sizing:tia).
+       0.36 GB (2026-12-20). The search ranks 144 candidates in 24 groups
+       and took 9.5 to 12.7 s after loading in three runs with other jobs
+       on the machine, at and over the 10 s goal (casmire:sizing:tia).
    * - 14
      - Once C2 is floating, the common-mode loop sees only wiring
        capacitance at the outputs.

@@ -275,7 +275,7 @@ test size-search-unmet {a Zin limit of 10 ohm leaves the search unmet, with zin_
     list [dict get $result status] [dict keys [dict get $result reasons]] [dict get $result tried] \
         [llength $best] [expr {[tcl::mathfunc::min {*}$best] > 10}] \
         [string trim [read_text [file join $folder search.log]]]
-} -result {unmet {{zin_100k ss_hot_low}} 2 2 1 {2 candidates, 2 with an operating point at ff_hot_high}}
+} -result {unmet {{zin_100k ss_hot_low}} 2 2 1 {2 candidates in 1 groups, 2 ranked by the supply at ff_hot_high}}
 
 proc quiet_search {spec} {
     global choices

@@ -47,7 +47,7 @@ The tails sit near the drop across Rv at every corner. VCM is that drop plus the
 
 `bin/casmire size tia` reads signoff/tia.limits.toml, the tt, ss and ff tables of both devices and design/tia/choices.tcl. For every candidate it solves the DC operating point of the block at a corner from the tables, with every device at its own terminal voltages: the two tails and their halves, the mirror diode through its cascode, the folding node, the NMOS stack, the VCM and vbnc references, the cascode biases, and the output common mode from the common-mode loop's own currents. Gm (with the mirror and folding-node losses), Ro, Ci, Co, the mirror and folding-node poles, Zin at 100 kHz and 20 MHz, the loop gain and phase margin (with RF, Cf and Ci in the feedback factor), the noise at 10 MHz, the supply current and every device's margin to the model's vdss follow from that point. Zin and gain are predicted a second time with every PMOS gds replaced by the NMOS gds at the same L and gm/ID.
 
-The search takes every combination of the values in choices.tcl (mirrored-half fingers, split, mirrored tail units, drop across Rv and mirror density: 144 candidates), ranks them by the supply current at ff_hot_high, and takes the first whose every predicted row meets its limit with the tool's margin at every locked corner, trying the compensation values (C2 units and Cf side) for the phase margin. The margins are 5 % on Zin, 1.5 % on the supply, 3 dB on the gain, 3 deg on the phase margin, 5 % on the noise, 1 dB on the ratio and 50 mV of saturation; the second gds prediction is held to the row itself. The common-mode loop is not predicted. The run of 2026-12-20 chose 160 mirrored fingers, a split of 2.0, 30 mirrored tail units, 0.24 V across Rv, 0.7 uA/um in the mirrors, eight C2 units and Cf of 75 um square.
+The search takes every combination of the values in choices.tcl (mirrored-half fingers, split, mirrored tail units, drop across Rv and mirror density: 144 candidates) and ranks them by the supply current at ff_hot_high. The split, the tail and the drop set that current, while the input width and the mirror density move it by a few tenths of a percent, so each of the 24 groups of equal split, tail and drop is ranked by the supply of its first member. The search tries the candidates in that order, with the compensation values (C2 units and Cf side) for the phase margin, and keeps a candidate whose every predicted row meets its limit with the tool's margin at every locked corner. Every candidate within 0.5 % of the first one kept is tried as well, and the least supply of those kept is taken. The margins are 5 % on Zin, 1.5 % on the supply, 3 dB on the gain, 3 deg on the phase margin, 5 % on the noise, 1 dB on the ratio and 50 mV of saturation; the second gds prediction is held to the row itself. The common-mode loop is not predicted. The run of 2026-12-20 chose 160 mirrored fingers, a split of 2.0, 30 mirrored tail units, 0.24 V across Rv, 0.7 uA/um in the mirrors, eight C2 units and Cf of 75 um square.
 
 | Group | Size |
 | --- | --- |
@@ -64,7 +64,7 @@ Two of the tool's margins are held in a weaker form, and both stay in signoff/pe
 
 With the input pair at a quarter of its width the tool predicts 107.5 ohm at ss_hot_low and 105.7 ohm at ff_hot_high, so the fault quarter_input_pair breaks the Zin row in the prediction. The fault run of signoff gives 104.9 ohm at ss_hot_low (section Planted fault quarter_input_pair).
 
-A sizing took 21 to 24 s after the tables loaded in 2.4 s (2026-12-20), against the goal of 10 s.
+A sizing took 9.5 to 12.7 s after the tables loaded in 2.4 to 2.8 s, in three runs of 2026-12-20 on this 8-core machine with other jobs running, against the goal of 10 s.
 
 ## Simulated figures
 
