@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] script.tcl]
+
 namespace eval ::casmire::compare {
     # predicted figure, simulated figure, binding corner, tolerance and its kind
     variable pairs {
@@ -20,21 +22,7 @@ proc ::casmire::compare::table {text what} {
 }
 
 proc ::casmire::compare::predicted {path} {
-    if {![file exists $path]} { error "$path: no such sizing" }
-    set child [interp create -safe]
-    set fid [open $path]
-    set text [read $fid]
-    close $fid
-    if {[catch {interp eval $child $text} message]} {
-        interp delete $child
-        error "$path: $message"
-    }
-    if {![interp eval $child {info exists predicted}]} {
-        interp delete $child
-        error "$path: no predicted figures"
-    }
-    set result [interp eval $child {set predicted}]
-    interp delete $child
+    set result [dict get [::casmire::script::variables $path predicted] predicted]
     return [table $result "$path predicted"]
 }
 

@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 source [file join [file dirname [file normalize [info script]]] table.tcl]
+source [file join [file dirname [file normalize [info script]]] script.tcl]
 
 namespace eval ::casmire::predict {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -22,20 +23,9 @@ namespace eval ::casmire::predict {
 proc ::casmire::predict::sizing {path} {
     variable mos_types
     if {![file isfile $path]} { error "sizing file $path is missing" }
-    set fid [open $path]
-    set text [read $fid]
-    close $fid
-    set child [interp create -safe]
-    set status [catch {
-        interp eval $child $text
-        foreach name {sizes voltages} {
-            if {![interp eval $child [list info exists $name]]} { error "no variable $name" }
-        }
-        list [interp eval $child {set sizes}] [interp eval $child {set voltages}]
-    } values]
-    interp delete $child
-    if {$status} { error "$path: $values" }
-    lassign $values all voltages
+    set values [::casmire::script::variables $path {sizes voltages}]
+    set all [dict get $values sizes]
+    set voltages [dict get $values voltages]
 
     set sizes [dict create]
     if {[catch {dict size $all}]} { error "$path: sizes is not a dictionary" }
