@@ -25,7 +25,7 @@ The generator stops with a reason unless the following hold:
 - Both finger counts split evenly over the two rows.
 - The finger width is 1 um or more and a multiple of 10 nm.
 
-The direct and mirrored halves may differ in finger count. Until the sizing tool writes its file, the schematic carries the sizes of the layout tests' fixture (tests/cases/layout/sizing.tcl), which are not the output of the tool and have not been simulated: M1a and M2a 840 um in 168 fingers, M1b and M2b 480 um in 96 fingers, all at L = 0.26 um. Without design/tia/sizing.tcl the generator stops, so `make layout` fails until the file is installed.
+The direct and mirrored halves may differ in finger count. The sizing of 2026-12-20 gives M1a and M2a 1600 um in 320 fingers and M1b and M2b 800 um in 160 fingers, all at L = 0.26 um; the layout tests use a smaller fixture (tests/cases/layout/sizing.tcl). Without design/tia/sizing.tcl the generator stops.
 
 ## Layout
 
@@ -39,15 +39,15 @@ A p+ substrate ring 0.40 um wide, with a contact strip along each side and a 0.3
 
 ## Figures
 
-The figures below are from `signoff run signoff/tia.toml --only drc,lvs,pex` on 2026-12-20, with the test fixture copied to design/tia/sizing.tcl, from the generator's log of the same build and from `make geometry`.
+The figures below are from `signoff run signoff/tia.toml --only drc,lvs,pex` on 2026-12-20 with the installed sizing, from the generator's log of the same build and from `make geometry`.
 
 | Figure | Value |
 | --- | --- |
-| Outline | 195.9 um x 15.3 um |
-| Area (tia_pair.area_um2) | 3006 um2 |
-| Extracted wiring capacitance (tia_pair.wiring_fF) | 1506 fF |
+| Outline | 334.2 um x 15.3 um |
+| Area (tia_pair.area_um2) | 5127 um2 |
+| Extracted wiring capacitance (tia_pair.wiring_fF) | 2642 fF |
 | DRC with the kit's deck | no violation |
 | LVS | 8 devices and 9 ports match |
-| Guard ring | 0.40 um p-diffusion, 0.30 um Metal1 on every side, 536 gates enclosed |
+| Guard ring | 0.40 um p-diffusion, 0.30 um Metal1 on every side, 968 gates enclosed |
 
 The extraction carries capacitance only. The resistance of the tail and drain tracks is not extracted here, and the TIA's own extraction with R and C (see the design review) covers the input routes once the TIA is drawn.
