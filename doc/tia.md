@@ -88,7 +88,7 @@ The loop bench withholds the common-mode figure at every corner, and prints the 
 | the common-mode loop through RF probed with the CMFB open for AC only (1 GH and 1 F at the sink gates), tt | return ratio -6.93 at 1 kHz, one crossing at 1.04 MHz, one clockwise encirclement of -1: exactly one right-half-plane pole with the CMFB broken, which the sink-gate return ratio's one anticlockwise encirclement removes |
 | both common-mode loops broken together at the output drains, five corners | 39.8 to 47.0 dB at 1 kHz and 81.8 to 88.7 deg of phase margin (81.8 deg at ff_hot_high) |
 
-The plan names the sink gates as the break, so tia:spec:cm_phase_margin stays open until the break at the output drains is reviewed.
+Casmire architecture (section Benches) names the sink gates as the break, so tia:spec:cm_phase_margin stays open until a break at the output drains has been reviewed.
 
 ## Predicted against simulated
 
