@@ -53,7 +53,6 @@ bench: tables
 	tclsh char/bench.tcl
 	@tclsh bin/casmire size tia | grep -E '^(tables loaded|searched|written)'
 
-
 op: netlists
 	tclsh benches/tia/run_op.tcl tt ss_cold_low ss_hot_low ff_cold_high ff_hot_high
 

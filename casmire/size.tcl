@@ -285,23 +285,14 @@ proc ::casmire::size::search {spec choices tables {report stdout}} {
     puts $report [format "%d candidates in %d groups, %d ranked by the supply at %s" \
         [llength $all] [dict size $groups] [llength $ranked] [dict get $supply_corner name]]
 
-    set chosen ""
-    set bound ""
-    foreach entry $ranked {
-        lassign $entry rank candidate
-        if {$bound ne "" && $rank > $bound} break
-        set result [Try $spec $choices $tables $candidate $checks $saturation]
-        if {[dict get $result status] ne "met"} {
-            lassign [dict get $result failure] row corner value
-            Count reasons best $row $corner $value ""
-            continue
-        }
-        set supply [dict get $result corners [dict get $supply_corner name] figures idd_ma]
-        if {$chosen eq "" || $supply < [lindex $chosen 0]} { set chosen [list $supply $result] }
-        if {$bound eq ""} { set bound [expr {$rank * 1.005}] }
+    lassign [Pick $ranked [list ::casmire::size::Try $spec $choices $tables] [list $checks $saturation] \
+        [dict get $supply_corner name] 0.005] chosen failures
+    foreach failure $failures {
+        lassign $failure row corner value
+        Count reasons best $row $corner $value ""
     }
     if {$chosen ne ""} {
-        return [dict merge [lindex $chosen 1] [dict create reasons $reasons tried [llength $ranked]]]
+        return [dict merge $chosen [dict create reasons $reasons tried [llength $ranked]]]
     }
     return [dict create status unmet reasons $reasons best $best tried [llength $ranked]]
 }
@@ -395,6 +386,28 @@ proc ::casmire::size::Try {spec choices tables candidate checks saturation} {
         }
     }
     return [dict create status unmet failure $failure]
+}
+
+# The candidates ranked as {rank candidate} are tried in order until the rank
+# passes the window above the first one met; of those met, the one of least
+# supply at the named corner is returned with the failures of the others.
+proc ::casmire::size::Pick {ranked try arguments corner window} {
+    set chosen ""
+    set bound ""
+    set failures {}
+    foreach entry $ranked {
+        lassign $entry rank candidate
+        if {$bound ne "" && $rank > $bound} break
+        set result [{*}$try $candidate {*}$arguments]
+        if {[dict get $result status] ne "met"} {
+            lappend failures [dict get $result failure]
+            continue
+        }
+        set supply [dict get $result corners $corner figures idd_ma]
+        if {$chosen eq "" || $supply < [lindex $chosen 0]} { set chosen [list $supply $result] }
+        if {$bound eq ""} { set bound [expr {$rank * (1 + $window)}] }
+    }
+    return [list [lindex $chosen 1] $failures]
 }
 
 # hot corners first, low supply before high, because they bind the most rows

@@ -460,5 +460,38 @@ test size-sizing-text-back {the text runs in a safe interpreter and gives back t
     set wrong
 } -result {}
 
+# the least supply among the candidates met near the first
+
+proc fake_try {outcomes candidate} {
+    lappend ::tried $candidate
+    set outcome [dict get $outcomes $candidate]
+    if {$outcome eq "unmet"} {
+        return [dict create status unmet failure [list zin_100k ss_hot_low 101]]
+    }
+    return [dict create status met candidate $candidate corners [dict create hot [dict create figures [dict create idd_ma $outcome]]]]
+}
+
+proc pick {ranked outcomes {window 0.005}} {
+    set ::tried {}
+    lassign [::casmire::size::Pick $ranked [list fake_try $outcomes] {} hot $window] chosen failures
+    list [expr {$chosen eq "" ? "none" : [dict get $chosen candidate]}] $::tried [llength $failures]
+}
+
+test size-pick-least-both-orders {of two candidates met in the window the lesser supply is taken, in both orders} -body {
+    list [pick {{2.800 a} {2.801 b}} {a 2.81 b 2.80}] [pick {{2.800 b} {2.801 a}} {a 2.81 b 2.80}]
+} -result {{b {a b} 0} {b {b a} 0}}
+
+test size-pick-window-edge {a rank just inside the window is tried and one just past it is not} -body {
+    list [pick {{2.0 a} {2.0099 b}} {a 2.1 b 2.0}] [pick {{2.0 a} {2.0101 b}} {a 2.1 b 2.0}]
+} -result {{b {a b} 0} {a a 0}}
+
+test size-pick-failures {candidates refused before the first met are counted and skipped} -body {
+    pick {{1.9 x} {1.95 y} {2.0 a}} {x unmet y unmet a 2.1}
+} -result {a {x y a} 2}
+
+test size-pick-none {no candidate met gives none and every failure} -body {
+    pick {{1.9 x} {2.0 y}} {x unmet y unmet}
+} -result {none {x y} 2}
+
 cleanupTests
 file delete -force $folder

@@ -33,20 +33,8 @@ proc ::casmire::gm::deck {header copy} {
 }
 
 proc ::casmire::gm::run {surgery header folder} {
-    if {![file isfile $header]} { error "header $header is missing" }
-    file mkdir $folder
-    set copy [file join $folder gm_cells.spice]
-    set fid [open $copy w]
-    puts $fid [dict get $surgery text]
-    close $fid
-    set fid [open [file join $folder gm.sp] w]
-    puts $fid [join [deck $header $copy] \n]
-    close $fid
-
+    set printed [::casmire::loop::simulate $surgery $header $folder gm ::casmire::gm::deck]
     set log [file join $folder ngspice.log]
-    lassign [::casmire::bench::ngspice $folder gm.sp] status output
-    if {$status} { error "ngspice failed: see $log" }
-    if {[catch {::casmire::bench::figures $output} printed]} { error "$printed (see $log)" }
     foreach name {gm_mag_ms gm_real_ms} {
         if {![dict exists $printed $name]} { error "ngspice printed no $name: see $log" }
     }

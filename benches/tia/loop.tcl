@@ -260,6 +260,10 @@ proc ::casmire::loop::readings {prefix voltage_plot} {
         "print ${prefix}_gain_1k ${prefix}_phase_1k ${prefix}_ugf ${prefix}_phase_ugf"]
 }
 
+proc ::casmire::loop::DeckFor {control header copy} {
+    return [deck $header $copy $control]
+}
+
 # the four injections are plots ac1 to ac4
 proc ::casmire::loop::deck {header copy control} {
     set sweep "ac dec 50 100 10g"
@@ -289,21 +293,30 @@ proc ::casmire::loop::deck {header copy control} {
 # figures of a broken copy and the problems found, as two lists; a loop whose
 # gain at 1 kHz is not positive gives no figures, so that no margin is read off
 # a loop that has none
-proc ::casmire::loop::run {surgery header folder} {
+# the broken copy and a deck on it written into the folder, run, and its
+# printed figures; the deck is built by a command given the header and copy
+proc ::casmire::loop::simulate {surgery header folder stem deck_command} {
     if {![file isfile $header]} { error "header $header is missing" }
     file mkdir $folder
-    set copy [file join $folder loop_cells.spice]
+    set copy [file join $folder ${stem}_cells.spice]
     set fid [open $copy w]
     puts $fid [dict get $surgery text]
     close $fid
-    set fid [open [file join $folder loop.sp] w]
-    puts $fid [join [deck $header $copy [dict get $surgery control]] \n]
+    set fid [open [file join $folder $stem.sp] w]
+    puts $fid [join [{*}$deck_command $header $copy] \n]
     close $fid
 
     set log [file join $folder ngspice.log]
-    lassign [::casmire::bench::ngspice $folder loop.sp] status output
+    lassign [::casmire::bench::ngspice $folder $stem.sp] status output
     if {$status} { error "ngspice failed: see $log" }
     if {[catch {::casmire::bench::figures $output} printed]} { error "$printed (see $log)" }
+    return $printed
+}
+
+proc ::casmire::loop::run {surgery header folder} {
+    set printed [simulate $surgery $header $folder loop \
+        [list ::casmire::loop::DeckFor [dict get $surgery control]]]
+    set log [file join $folder ngspice.log]
     foreach loop {diff cm} {
         foreach reading {gain_1k phase_1k ugf phase_ugf} {
             if {![dict exists $printed ${loop}_$reading]} { error "ngspice printed no ${loop}_$reading: see $log" }

@@ -34,7 +34,7 @@ The tails sit near the drop across Rv at every corner. VCM is that drop plus the
 | Change | Reason |
 | --- | --- |
 | A tail for each pair of halves (Mta, Mtb) instead of one | With one tail the split between the halves followed their drain voltages, and with it the PMOS current: 1.20 times as much at ff_hot_high as at ss_hot_low |
-| VCM from a replica of the mirrored half over Rv instead of a divider of VDD | The tail's VDS followed VCM, so the tail mirror ratio rose at high VDD; the replica keeps the tails near the drop across Rv and brought the ff_hot_high to ss_hot_low supply ratio from 1.17 to 1.08 in the tool's model |
+| VCM from a replica of the mirrored half over Rv instead of a divider of VDD | The tail's VDS followed VCM, so the tail mirror ratio rose at high VDD; the replica keeps the tails near the drop across Rv and brought the ff_hot_high to ss_hot_low supply ratio from 1.17 to 1.08 in the tool's model (runs of the model on edited choices, 2026-12-20; the installed sizing gives 2.884 against 2.672 mA, 1.08) |
 | vbnc from the replica cascode Mbn on vr instead of a diode to vss | A diode to vss held vbnc while VCM moved, and in the tool's model the NMOS cascode fell 9 to 39 mV below saturation at ff_hot_high in the points tried on 2026-12-20 |
 | A PMOS cascode under each mirror diode (Mcb1, Mcb2) | Holds the diode's VSD at the mirror output's, so the recycling ratio stays near 3 where Zin binds |
 | Cf across each RF, 75 um square | The phase margin at ff_cold_high |
