@@ -530,6 +530,8 @@ proc ::casmire::tia::half_circuit {context op {alternate 0}} {
     set rk [expr {1.0 / [dict get $Mk1 gds]}]
     set down [expr {$rn + $rk + ([dict get $Mn1 gm] + [dict get $Mn1 gmb]) * $rn * $rk}]
     dict set elements go [expr {1.0 / $up + 1.0 / $down + 1.0 / [dict get $elements rs]}]
+    # the NMOS cascode's own noise reaches the output divided by its degeneration
+    dict set elements ncascode [expr {1.0 / (1.0 + ([dict get $Mn1 gm] + [dict get $Mn1 gmb]) * $rk)}]
     dict set elements ro [expr {1.0 / [dict get $elements go]}]
 
     dict set elements ci [expr {[dict get $M1a cgg] + [dict get $M1b cgg] + 2 * [dict get $elements c1] + $wiring}]
@@ -646,7 +648,7 @@ proc ::casmire::tia::port_noise {elements frequency} {
     set split [cdiv [c $yc] [c [expr {$gx + $yc}] [expr {$w * $cx}]]]
     set rest [cdiv [c $gx 0] [c [expr {$gx + $yc}] [expr {$w * $cx}]]]
     set gains [dict create M1a $split M1b [cmul $mirror $split] M3b [cmul $mirror $split] \
-        M3a $split Mc1 $rest Mk1 [c 1] Mn1 [c 0.02] rs [c 1]]
+        M3a $split Mc1 $rest Mk1 [c 1] Mn1 [c $ncascode] rs [c 1]]
     lassign [solve_half $elements $w [c 0] [c 1]] transfer
     set total 0.0
     dict for {name gain} $gains {
