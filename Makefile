@@ -32,19 +32,34 @@ build/netlist/%.spice: design/tia/%.sch design/tia/%.sym design/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "unresolved symbols in $@"; exit 1; }
 
-layout: build/gds/tia_pair.gds
+layout: build/gds/tia_pair.gds build/gds/tia.gds
 
 # magic runs in its own folder because the generator leaves scratch cells there
-build/gds/%.gds: layout/%.tcl layout/lib.tcl design/tia/sizing.tcl
-	@mkdir -p build/mag/$* build/gds
+build/mag/%/done: layout/%.tcl layout/lib.tcl design/tia/sizing.tcl
+	@mkdir -p build/mag/$*
 	rm -f $@ build/mag/$*/$*.gds
 	cd build/mag/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl </dev/null >magic.log 2>&1 \
 		|| { cat magic.log; exit 1; }
 	@grep '^$*:' build/mag/$*/magic.log
-	cp build/mag/$*/$*.gds $@
+	@test -s build/mag/$*/$*.gds || { echo "magic wrote no build/mag/$*/$*.gds"; exit 1; }
+	touch $@
 
-geometry: build/gds/tia_pair.gds
+build/mag/tia/done: layout/tia_pair.tcl layout/route.tcl
+
+build/gds/tia_pair.gds: build/mag/tia_pair/done
+	@mkdir -p build/gds
+	cp build/mag/tia_pair/tia_pair.gds $@
+
+# magic writes rppd without its EXTBlock layer, which the kit's decks need
+build/gds/tia.gds: build/mag/tia/done layout/extblock.py
+	@mkdir -p build/gds
+	rm -f $@
+	klayout -b -r layout/extblock.py -rd input=build/mag/tia/tia.gds -rd output=$@ -rd cell=tia
+
+geometry: build/gds/tia_pair.gds build/gds/tia.gds
 	tclsh layout/check_guard.tcl build/gds/tia_pair.gds tia_pair
+	tclsh layout/check_guard.tcl build/gds/tia.gds tia tia_pair
+	tclsh layout/check_guard.tcl -ring ntap -net vdd build/gds/tia.gds tia
 
 test: tables netlists
 	tclsh tests/all.tcl

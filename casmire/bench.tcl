@@ -131,6 +131,29 @@ proc ::casmire::bench::command {script corner netlist folder} {
     return [dict create deck [shown $script] corner $name figures [figures $output]]
 }
 
+# options of a command bench: -netlist, -header and -dir from the arguments,
+# else from signoff's SIGNOFF_NETLIST, SIGNOFF_HEADER and SIGNOFF_DIR, and
+# the bench's own options with their defaults
+proc ::casmire::bench::options {arguments script defaults} {
+    global env
+    set names {-netlist SIGNOFF_NETLIST -header SIGNOFF_HEADER -dir SIGNOFF_DIR}
+    set usage "usage: [file tail $script] ?-netlist FILE? ?-header FILE? ?-dir FOLDER?"
+    dict for {option value} $defaults { append usage " ?$option [string toupper [string range $option 1 end]]?" }
+    set values $defaults
+    foreach {option variable} $names {
+        if {[info exists env($variable)]} { dict set values $option $env($variable) }
+    }
+    if {[llength $arguments] % 2} { error $usage }
+    foreach {option value} $arguments {
+        if {![dict exists $names $option] && ![dict exists $defaults $option]} { error "unknown option $option; $usage" }
+        dict set values $option $value
+    }
+    foreach {option variable} $names {
+        if {![dict exists $values $option]} { error "neither $option nor $variable is given; $usage" }
+    }
+    return $values
+}
+
 proc ::casmire::bench::figure {result name} {
     if {![dict exists $result figures $name]} {
         error "[dict get $result deck] at [dict get $result corner]: no figure $name"

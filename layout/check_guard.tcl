@@ -2,19 +2,32 @@
 
 namespace eval ::guard {
     # kit minimums in nm: a contacted Activ strip (Cnt.a 0.16 um plus 2 x
-    # Cnt.c 0.07 um) and Metal1 (M1.a)
+    # Cnt.c 0.07 um), the same for p+ and n+ taps, and Metal1 (M1.a)
     variable diff_minimum 300
     variable metal_minimum 160
-    # metal1 of the ring is looked for up to 1 um outside the p-diffusion ring
+    # metal1 of the ring is looked for up to 1 um outside the tap ring
     variable metal_margin 1000
     variable magic_seconds 300
     variable sides {left right bottom top}
-    variable classes {psubdiff psubdiffcont metal1 nmos}
+    variable classes {psubdiff psubdiffcont nsubdiff nsubdiffcont metal1 nmos pmos}
+    # ring types
+    variable rings {
+        ptap {diffusion psubdiff contact psubdiffcont device nmos well pwell
+              supply vss label p-diffusion title {guard ring}}
+        ntap {diffusion nsubdiff contact nsubdiffcont device pmos well nwell
+              supply vdd label n-tap title {n-tap guard ring}}
+    }
     variable flat_cell casmire_guard_flat
     # labels the ring net may carry besides its supply: every dummy of the
     # array lies under one metal1 box tied to the ring, and a kit device
     # drawn with guard 1 puts its bulk label B on its own ring
     variable ring_labels {dummy_*.* *.B}
+}
+
+proc ::guard::ring_kind {kind} {
+    variable rings
+    if {![dict exists $rings $kind]} { error "unknown ring type \"$kind\" (ptap or ntap)" }
+    return [dict get $rings $kind]
 }
 
 # dump reader
@@ -26,8 +39,11 @@ proc ::guard::nm {text number} {
     return [expr {round($text * 1000.0)}]
 }
 
-proc ::guard::parse {text} {
+# A dump lists the classes of both ring types, and only those of the ring
+# being checked must be there.
+proc ::guard::parse {text {kind ptap}} {
     variable classes
+    set ring [ring_kind $kind]
     set members [dict create]
     set boxes {}
     set arrays {}
@@ -80,7 +96,7 @@ proc ::guard::parse {text} {
     }
     if {!$units} { error "dump has no units line" }
     if {!$ended} { error "dump is incomplete (no end line)" }
-    foreach name $classes {
+    foreach name [list [dict get $ring diffusion] [dict get $ring contact] metal1 [dict get $ring device]] {
         if {![dict exists $members $name]} { error "dump has no class line for $name" }
     }
 
@@ -88,8 +104,8 @@ proc ::guard::parse {text} {
     foreach name $classes { dict set data $name {} }
     foreach box $boxes {
         set known 0
-        foreach name $classes {
-            if {[lindex $box 4] in [dict get $members $name]} {
+        dict for {name types} $members {
+            if {[lindex $box 4] in $types} {
                 dict lappend data $name $box
                 set known 1
             }
@@ -575,11 +591,12 @@ proc ::guard::ring {boxes window array} {
 
 # analysis
 
-proc ::guard::measure {data} {
+proc ::guard::measure {data {kind ptap}} {
     variable metal_margin
+    set ring [ring_kind $kind]
     set result [dict create devices 0 array "" diff "" metal "" contacts "" probe ""]
 
-    set devices [components [dict get $data nmos]]
+    set devices [components [dict get $data [dict get $ring device]]]
     set arrays [dict get $data arrays]
     if {[llength $arrays]} {
         set devices [lmap device $devices {
@@ -600,7 +617,7 @@ proc ::guard::measure {data} {
     lassign $array ax1 ay1 ax2 ay2
 
     set candidates {}
-    foreach part [components [dict get $data psubdiff]] {
+    foreach part [components [dict get $data [dict get $ring diffusion]]] {
         lassign [bbox $part] x1 y1 x2 y2
         if {$x1 < $ax1 && $y1 < $ay1 && $x2 > $ax2 && $y2 > $ay2} {
             lappend candidates [list [area [list $x1 $y1 $x2 $y2]] $part]
@@ -632,7 +649,7 @@ proc ::guard::measure {data} {
     set contacts [dict create]
     foreach side [dict keys [dict get $diff sides]] {
         set count 0
-        foreach contact [dict get $data psubdiffcont] {
+        foreach contact [dict get $data [dict get $ring contact]] {
             if {[ContactOnSide $contact $side [dict get $diff sides $side runs] \
                     [dict get $measured sides $side runs]]} {
                 incr count
@@ -790,31 +807,34 @@ proc ::guard::RingFailures {label measured minimum} {
     return $failures
 }
 
-proc ::guard::report {data result netName} {
+proc ::guard::report {data result netName {kind ptap}} {
     variable diff_minimum
     variable metal_minimum
+    set ring [ring_kind $kind]
+    set device [dict get $ring device]
+    set label [dict get $ring label]
     set lines {}
     set failures {}
 
     set devices [dict get $result devices]
     if {$devices == 0} {
         if {[llength [dict get $data arrays]]} {
-            lappend failures "no devices found (no nmos gate in the array cell)"
+            lappend failures "no devices found (no $device gate in the array cell)"
         } else {
-            lappend failures "no devices found (no nmos gate in the cell)"
+            lappend failures "no devices found (no $device gate in the cell)"
         }
         return [list $lines [join $failures {; }]]
     }
-    lappend lines "array: $devices nmos gates in [um_box [dict get $result array]]"
+    lappend lines "array: $devices $device gates in [um_box [dict get $result array]]"
 
     set diff [dict get $result diff]
     if {$diff eq ""} {
-        lappend failures "no guard ring: no p-diffusion surrounds the array"
-        lappend lines "p-diffusion ring: none around the array"
+        lappend failures "no guard ring: no $label surrounds the array"
+        lappend lines "$label ring: none around the array"
         return [list $lines [join $failures {; }]]
     }
-    lappend lines {*}[RingLines p-diffusion $diff $diff_minimum]
-    lappend failures {*}[RingFailures p-diffusion $diff $diff_minimum]
+    lappend lines {*}[RingLines $label $diff $diff_minimum]
+    lappend failures {*}[RingFailures $label $diff $diff_minimum]
 
     set metal [dict get $result metal]
     lappend lines {*}[RingLines metal1 $metal $metal_minimum]
@@ -874,23 +894,31 @@ proc ::guard::Foreign {labels netName} {
     foreach label $labels {
         set name [lindex [split $label /] end]
         set allowed [expr {[lindex [split $name .] end] eq $netName}]
-        foreach pattern $ring_labels {
-            if {[string match $pattern $name]} { set allowed 1 }
+        # a GDS read back names the instance with a dot (xpair.dummy_0_1.D0)
+        set parts [split $name .]
+        for {set first 0} {$first < [llength $parts]} {incr first} {
+            set tail [join [lrange $parts $first end] .]
+            foreach pattern $ring_labels {
+                if {[string match $pattern $tail]} { set allowed 1 }
+            }
         }
         if {!$allowed} { lappend foreign $label }
     }
     return $foreign
 }
 
-proc ::guard::analyse {text {netName vss}} {
-    set data [parse $text]
-    set result [measure $data]
-    return [report $data $result $netName]
+proc ::guard::analyse {text {netName ""} {kind ptap}} {
+    if {$netName eq ""} { set netName [dict get [ring_kind $kind] supply] }
+    set data [parse $text $kind]
+    set result [measure $data $kind]
+    return [report $data $result $netName $kind]
 }
 
-proc ::guard::verdict {failure} {
-    if {$failure eq ""} { return "guard ring: PASS" }
-    return "guard ring: FAIL: $failure"
+proc ::guard::verdict {failure {kind ptap}} {
+    variable rings
+    set title [dict get $rings $kind title]
+    if {$failure eq ""} { return "$title: PASS" }
+    return "$title: FAIL: $failure"
 }
 
 # magic runs
@@ -1025,8 +1053,9 @@ proc ::guard::DumpScript {layout top arrayCell dump} {
         }
         set classes [dict create \
             psubdiff [tech layers *psubdiff] psubdiffcont [tech layers psubdiffcont] \
-            metal1 [tech layers *metal1] nmos [tech layers nmos]]
-        set members [dict create psubdiff {} psubdiffcont {} metal1 {} nmos {}]
+            nsubdiff [tech layers *nsubdiff] nsubdiffcont [tech layers nsubdiffcont] \
+            metal1 [tech layers *metal1] nmos [tech layers nmos] pmos [tech layers pmos]]
+        set members [dict map {name types} $classes { list }]
         set type ""
         set rects {}
         foreach line [split $text \n] {
@@ -1056,11 +1085,12 @@ proc ::guard::DumpScript {layout top arrayCell dump} {
     return $script
 }
 
-# Erasing pwell keeps the selection on the ring's own metal and diffusion,
-# because Magic joins every p-tap through the well.
-proc ::guard::NetScript {type x y netFile} {
+# Erasing the well keeps the selection on the ring's own metal and
+# diffusion, because Magic joins every tap of a well through it.
+proc ::guard::NetScript {type x y netFile well} {
     variable flat_cell
     set script [list set flat $flat_cell]\n
+    append script [list set well $well]\n
     append script [list set type $type]\n
     append script [list set x $x]\n
     append script [list set y $y]\n
@@ -1070,7 +1100,7 @@ proc ::guard::NetScript {type x y netFile} {
         cd $work
         load $flat
         select top cell
-        erase pwell
+        erase $well
         box values ${x}um ${y}um ${x}um ${y}um
         select clear
         select net $type
@@ -1110,8 +1140,9 @@ proc ::guard::CheckMag {path} {
     }
 }
 
-proc ::guard::check {layout top arrayCell netName dumpCopy} {
+proc ::guard::check {layout top arrayCell netName dumpCopy {kind ptap}} {
     global env
+    set ring [ring_kind $kind]
     if {![file exists $layout]} { error "layout not found: $layout" }
     if {![file readable $layout] || [file isdirectory $layout]} { error "unreadable layout: $layout" }
     set layout [file normalize $layout]
@@ -1149,13 +1180,13 @@ proc ::guard::check {layout top arrayCell netName dumpCopy} {
         set text [read $fid]
         close $fid
 
-        set data [parse $text]
-        set result [measure $data]
+        set data [parse $text $kind]
+        set result [measure $data $kind]
         set probe [dict get $result probe]
         if {$probe ne ""} {
             lassign $probe type x y
             set netFile [file join $work net.dump]
-            Magic $work net [NetScript $type [um $x] [um $y] $netFile]
+            Magic $work net [NetScript $type [um $x] [um $y] $netFile [dict get $ring well]]
             set fid [open $netFile]
             set netLine [string trim [read $fid]]
             close $fid
@@ -1167,7 +1198,7 @@ proc ::guard::check {layout top arrayCell netName dumpCopy} {
             puts -nonewline $fid $text
             close $fid
         }
-        report $data $result $netName
+        report $data $result $netName $kind
     } outcome options]
     file delete -force $work
     if {$code} { return -options $options $outcome }
@@ -1175,30 +1206,41 @@ proc ::guard::check {layout top arrayCell netName dumpCopy} {
 }
 
 proc ::guard::main {arguments} {
-    set netName vss
+    variable rings
+    set kind ptap
+    set netName ""
+    set netGiven 0
     set dumpCopy ""
     set positional {}
     for {set i 0} {$i < [llength $arguments]} {incr i} {
         set argument [lindex $arguments $i]
         switch -- $argument {
-            -net { set netName [lindex $arguments [incr i]] }
+            -ring { set kind [lindex $arguments [incr i]] }
+            -net { set netName [lindex $arguments [incr i]]; set netGiven 1 }
             -dump { set dumpCopy [lindex $arguments [incr i]] }
             default { lappend positional $argument }
         }
     }
+    set usage "usage: check_guard.tcl ?-ring ptap|ntap? ?-net NAME? ?-dump FILE? LAYOUT TOPCELL ?ARRAYCELL?"
+    if {[catch {ring_kind $kind} problem]} {
+        puts $usage
+        puts [verdict $problem]
+        return 1
+    }
+    if {!$netGiven} { set netName [dict get $rings $kind supply] }
     if {[llength $positional] < 2 || [llength $positional] > 3 || $netName eq ""} {
-        puts "usage: check_guard.tcl ?-net NAME? ?-dump FILE? LAYOUT TOPCELL ?ARRAYCELL?"
-        puts [verdict "bad arguments"]
+        puts $usage
+        puts [verdict "bad arguments" $kind]
         return 1
     }
     lassign $positional layout top arrayCell
-    if {[catch {check $layout $top $arrayCell $netName $dumpCopy} outcome]} {
-        puts [verdict $outcome]
+    if {[catch {check $layout $top $arrayCell $netName $dumpCopy $kind} outcome]} {
+        puts [verdict $outcome $kind]
         return 1
     }
     lassign $outcome lines failure
     foreach line $lines { puts $line }
-    puts [verdict $failure]
+    puts [verdict $failure $kind]
     return [expr {$failure ne ""}]
 }
 

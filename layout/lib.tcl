@@ -28,6 +28,17 @@ proc ::layout::via {type x y {size 0.2}} {
     rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# contact over the overlap of two wires, cut into an array by Magic; an
+# overlap too small for that gets one cut in its middle
+proc ::layout::via_area {type x1 y1 x2 y2} {
+    set inset 0.1
+    if {$x2 - $x1 >= 0.2 + 2 * $inset && $y2 - $y1 >= 0.2 + 2 * $inset} {
+        rect $type [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    } else {
+        via $type [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+    }
+}
+
 proc ::layout::label_port {name type x1 y1 x2 y2 index} {
     box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     label $name c $type
@@ -119,13 +130,14 @@ proc ::layout::read_geometry {def} {
                 [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
         }
     }
-    if {![dict exists $shapes ndiff] || ![dict exists $shapes metal2]} {
-        error "device cell $def has no ndiff or metal2 shapes"
+    set diffusion [expr {[dict exists $shapes pdiff] ? "pdiff" : "ndiff"}]
+    if {![dict exists $shapes $diffusion] || ![dict exists $shapes metal2]} {
+        error "device cell $def has no diffusion or metal2 shapes"
     }
 
     set diff_bottom 1e9
     set diff_top -1e9
-    foreach shape [dict get $shapes ndiff] {
+    foreach shape [dict get $shapes $diffusion] {
         lassign $shape x1 y1 x2 y2
         set diff_bottom [expr {min($diff_bottom, $y1)}]
         set diff_top [expr {max($diff_top, $y2)}]
@@ -212,15 +224,17 @@ proc ::layout::place_device {name type params x y} {
 
 # p+ tap ring with a contact strip down the middle of each side and a
 # Metal1 ring over it; the box given is the ring's inner edge
-proc ::layout::guard_ring {x1 y1 x2 y2 diff_width metal_width {contact 0.16}} {
+proc ::layout::guard_ring {x1 y1 x2 y2 diff_width metal_width {contact 0.16} {kind ptap}} {
+    set diffusion [expr {$kind eq "ntap" ? "nsubdiff" : "psubdiff"}]
+    set cut [expr {$kind eq "ntap" ? "nsubdiffcont" : "psubdiffcont"}]
     set outer_x1 [expr {$x1 - $diff_width}]
     set outer_y1 [expr {$y1 - $diff_width}]
     set outer_x2 [expr {$x2 + $diff_width}]
     set outer_y2 [expr {$y2 + $diff_width}]
-    rect psubdiff $outer_x1 $outer_y1 $outer_x2 $y1
-    rect psubdiff $outer_x1 $y2 $outer_x2 $outer_y2
-    rect psubdiff $outer_x1 $y1 $x1 $y2
-    rect psubdiff $x2 $y1 $outer_x2 $y2
+    rect $diffusion $outer_x1 $outer_y1 $outer_x2 $y1
+    rect $diffusion $outer_x1 $y2 $outer_x2 $outer_y2
+    rect $diffusion $outer_x1 $y1 $x1 $y2
+    rect $diffusion $x2 $y1 $outer_x2 $y2
 
     set middle [expr {$diff_width / 2.0}]
     set half_contact [expr {$contact / 2.0}]
@@ -232,13 +246,13 @@ proc ::layout::guard_ring {x1 y1 x2 y2 diff_width metal_width {contact 0.16}} {
 
     # contacts stop short of the corners to keep Cnt.b between the sides
     set inset 0.25
-    rect psubdiffcont [expr {$left + $inset}] [expr {$bottom - $half_contact}] \
+    rect $cut [expr {$left + $inset}] [expr {$bottom - $half_contact}] \
         [expr {$right - $inset}] [expr {$bottom + $half_contact}]
-    rect psubdiffcont [expr {$left + $inset}] [expr {$top - $half_contact}] \
+    rect $cut [expr {$left + $inset}] [expr {$top - $half_contact}] \
         [expr {$right - $inset}] [expr {$top + $half_contact}]
-    rect psubdiffcont [expr {$left - $half_contact}] [expr {$bottom + $inset}] \
+    rect $cut [expr {$left - $half_contact}] [expr {$bottom + $inset}] \
         [expr {$left + $half_contact}] [expr {$top - $inset}]
-    rect psubdiffcont [expr {$right - $half_contact}] [expr {$bottom + $inset}] \
+    rect $cut [expr {$right - $half_contact}] [expr {$bottom + $inset}] \
         [expr {$right + $half_contact}] [expr {$top - $inset}]
 
     rect metal1 [expr {$left - $half_metal}] [expr {$bottom - $half_metal}] \
@@ -251,6 +265,27 @@ proc ::layout::guard_ring {x1 y1 x2 y2 diff_width metal_width {contact 0.16}} {
         [expr {$right + $half_metal}] [expr {$top + $half_metal}]
     return [list [expr {$left - $half_metal}] [expr {$bottom - $half_metal}] \
         [expr {$right + $half_metal}] [expr {$top + $half_metal}]]
+}
+
+# Source and drain tracks that fit over a strip, as source width, drain
+# width, space and the height they take. Narrow fingers shrink the tracks
+# towards the Metal3 minimums (M3.a, M3.e), and a source track then takes two
+# shares of what is left after the spaces.
+proc ::layout::fit_tracks {room sources drains source_width track_width track_space} {
+    set count [expr {$sources + $drains}]
+    set needed [expr {$sources * $source_width + $drains * $track_width + ($count - 1) * $track_space}]
+    if {$needed > $room} {
+        set track_space 0.24
+        set share [expr {($room - ($count - 1) * $track_space) / ($count + $sources)}]
+        set track_width [expr {max(0.2, floor($share / 0.005) * 0.005)}]
+        set source_width [expr {($room - ($count - 1) * $track_space - $drains * $track_width) / $sources}]
+        set source_width [expr {max(0.2, floor($source_width / 0.005) * 0.005)}]
+        set needed [expr {$sources * $source_width + $drains * $track_width + ($count - 1) * $track_space}]
+    }
+    if {$needed > $room + 1e-9} {
+        error [format "fingers too narrow for %d tracks: %.2f um of strip, %.2f um needed" $count $room $needed]
+    }
+    return [list $source_width $track_width $track_space $needed]
 }
 
 # common-centroid array
@@ -343,25 +378,9 @@ proc ::layout::common_centroid {rows nets options} {
         }
         if {$unit eq ""} { error "a row holds dummies only" }
         lassign [lindex [dict get $unit strips] 0] sx1 strip_bottom sx2 strip_top
-        # narrow fingers shrink the tracks towards the Metal3 minimums (M3.a, M3.e)
-        set count [llength $track_nets]
-        set sources [llength $source_nets]
-        set drains [expr {$count - $sources}]
         set room [expr {$strip_top - $strip_bottom - 0.1}]
-        set needed [expr {$sources * $source_width + $drains * $track_width + ($count - 1) * $track_space}]
-        if {$needed > $room} {
-            # a source track takes two shares of what is left after the spaces
-            set track_space 0.24
-            set share [expr {($room - ($count - 1) * $track_space) / ($count + $sources)}]
-            set track_width [expr {max(0.2, floor($share / 0.005) * 0.005)}]
-            set source_width [expr {($room - ($count - 1) * $track_space - $drains * $track_width) / $sources}]
-            set source_width [expr {max(0.2, floor($source_width / 0.005) * 0.005)}]
-            set needed [expr {$sources * $source_width + $drains * $track_width + ($count - 1) * $track_space}]
-        }
-        if {$needed > $room + 1e-9} {
-            error [format "fingers too narrow for %d tracks: %.2f um of strip, %.2f um needed" \
-                $count $room $needed]
-        }
+        lassign [fit_tracks $room [llength $source_nets] [llength $drain_nets] \
+            $source_width $track_width $track_space] source_width track_width track_space needed
         set track_y [snap [expr {($strip_top + $strip_bottom - $needed) / 2.0}]]
         set center_of [dict create]
         foreach net $track_nets {
@@ -449,7 +468,7 @@ proc ::layout::common_centroid {rows nets options} {
             }
         }
     }
-    return [dict create columns $columns dummies $dummies units $units \
+    return [dict create columns $columns dummies $dummies units $units lines $lines \
         bbox [list 0.0 $bottom [expr {$right + $margin}] $top]]
 }
 
@@ -510,4 +529,255 @@ proc ::layout::check_centroid {units tolerance} {
         error [format "the array is not common-centroid: %s is %.4f um from the centre" $worst $distance]
     }
     return [list $worst $distance]
+}
+
+# rows of the top cell
+
+# tap strip under a row, tied through its Metal1 to a rail column
+proc ::layout::tap_strip {kind x1 x2 y height} {
+    set diffusion [expr {$kind eq "ntap" ? "nsubdiff" : "psubdiff"}]
+    set contact [expr {$kind eq "ntap" ? "nsubdiffcont" : "psubdiffcont"}]
+    set middle [expr {$y + $height / 2.0}]
+    rect $diffusion $x1 $y $x2 [expr {$y + $height}]
+    rect $contact [expr {$x1 + 0.25}] [expr {$middle - 0.08}] [expr {$x2 - 0.25}] [expr {$middle + 0.08}]
+    rect metal1 $x1 [expr {$middle - 0.2}] $x2 [expr {$middle + 0.2}]
+    return $middle
+}
+
+# via1 to via3 side by side inside a Metal4 column, from Metal1 at height y
+proc ::layout::stack_to_metal4 {column y} {
+    lassign $column x1 x2
+    set step [expr {min(0.5, ($x2 - $x1 - 0.4) / 2.0)}]
+    if {$step < 0.4} { error "column [format %.2f-%.2f $x1 $x2] too narrow for a via stack" }
+    set a [expr {$x1 + 0.3}]
+    set b [expr {$a + $step}]
+    set c [expr {$b + $step}]
+    via via1 $a $y
+    rect metal2 [expr {$a - 0.15}] [expr {$y - 0.15}] [expr {$b + 0.15}] [expr {$y + 0.15}]
+    via via2 $b $y
+    rect metal3 [expr {$b - 0.15}] [expr {$y - 0.15}] [expr {$c + 0.15}] [expr {$y + 0.15}]
+    via via3 $c $y
+}
+
+# symmetric interleaving of unit counts: each device's units are spread
+# evenly over the row and mirrored about its middle, so a device with an
+# even count has its centroid at the centre
+proc ::layout::interleave {counts} {
+    set half {}
+    set middle {}
+    set total 0
+    # the first device with an odd count takes the middle, the others
+    # alternate to its sides
+    dict for {name count} $counts {
+        if {$count % 2} {
+            if {[llength $middle] % 2} { set middle [linsert $middle 0 $name] } else { lappend middle $name }
+        }
+        incr total [expr {$count / 2}]
+    }
+    set taken [dict map {name count} $counts { expr {0} }]
+    for {set slot 0} {$slot < $total} {incr slot} {
+        set best ""
+        set lag 0.0
+        dict for {name count} $counts {
+            set share [expr {$count / 2}]
+            if {$share == 0 || [dict get $taken $name] >= $share} continue
+            set behind [expr {($slot + 1.0) * $share / $total - [dict get $taken $name]}]
+            if {$best eq "" || $behind > $lag + 1e-9} {
+                set best $name
+                set lag $behind
+            }
+        }
+        lappend half $best
+        dict incr taken $best
+    }
+    return [concat $half $middle [lreverse $half]]
+}
+
+# One row of kit devices over a tap strip. Units are {role params} in
+# order, role "dummy" for a dummy tied to the tap. Each net of the row gets
+# a Metal3 track over the diffusion (sources and drains) or a Metal3 bus
+# along a gate strap; the first net of a side lies on the strap and the
+# others beyond it, reached by Metal2 risers. Every line runs from the
+# net's channel column to the row end.
+proc ::layout::device_row {type units nets options} {
+    set gap [dict get $options gap]
+    set track_width [dict get $options track_width]
+    set track_space [dict get $options track_space]
+    set source_width [dict get $options source_width]
+    set columns [dict get $options columns]
+    set rail [dict get $options rail]
+    set top_gates [dict get $options top_gates]
+    set bottom_gates [dict get $options bottom_gates]
+    set x [dict get $options x]
+    set y0 [dict get $options y]
+    set kind [expr {$type eq "sg13_lv_pmos" ? "ntap" : "ptap"}]
+    set bus_pitch 0.8
+    set tap_height 0.6
+
+    set source_nets {}
+    set drain_nets {}
+    dict for {device pins} $nets {
+        set source [dict get $pins source]
+        set drain [dict get $pins drain]
+        if {$source ni $source_nets} { lappend source_nets $source }
+    }
+    dict for {device pins} $nets {
+        set drain [dict get $pins drain]
+        if {$drain ni $source_nets && $drain ni $drain_nets} { lappend drain_nets $drain }
+    }
+    set track_nets [concat $source_nets $drain_nets]
+    foreach net [concat $track_nets $top_gates $bottom_gates] {
+        if {![dict exists $columns $net]} { error "net $net has no channel column" }
+    }
+
+    # placement
+    set extra [expr {max(0, [llength $bottom_gates] - 1)}]
+    set y [expr {$y0 + $tap_height + 0.9 + $extra * $bus_pitch}]
+    set placed {}
+    set start $x
+    set count 0
+    foreach item $units {
+        lassign $item role params
+        incr count
+        set name [expr {$role eq "dummy" ? "dummy" : $role}]_[dict get $options name]_$count
+        if {$role ne "dummy" && ![dict exists $nets $role]} { error "device $role has no nets" }
+        # full-height source and drain vias come within 0.11 um of the gate
+        # strap's Metal2 at L of 0.5 um and more (M2.b), so they are shortened
+        set info [place_device $name $type [dict merge $params {conn_gates 1 guard 0 viasrc 90 viadrn 90 doports 0}] $x $y]
+        dict set info role $role
+        lappend placed $info
+        set x [expr {[lindex [dict get $info bbox] 2] + $gap}]
+    }
+    set end [expr {$x - $gap}]
+
+    set unit ""
+    foreach info $placed {
+        if {[dict get $info role] eq "dummy"} continue
+        if {$unit eq ""} { set unit $info; continue }
+        set first [dict get $unit diff]
+        set other [dict get $info diff]
+        foreach key {top_strap bottom_strap} {
+            lappend first {*}[lmap index {1 3} {lindex [dict get $unit $key] $index}]
+            lappend other {*}[lmap index {1 3} {lindex [dict get $info $key] $index}]
+        }
+        foreach a $first b $other {
+            if {abs($a - $b) > 0.001} {
+                error "units [dict get $unit name] and [dict get $info name] differ in height"
+            }
+        }
+    }
+    if {$unit eq ""} { error "row [dict get $options name] holds dummies only" }
+
+    # tracks over the diffusion, clear of the gate buses on the straps
+    lassign [lindex [dict get $unit strips] 0] sx1 strip_bottom sx2 strip_top
+    set top_strap [dict get $unit top_strap]
+    set bottom_strap [dict get $unit bottom_strap]
+    set top_middle [expr {([lindex $top_strap 1] + [lindex $top_strap 3]) / 2.0}]
+    set bottom_middle [expr {([lindex $bottom_strap 1] + [lindex $bottom_strap 3]) / 2.0}]
+    set upper [expr {$strip_top - 0.1}]
+    set lower [expr {$strip_bottom + 0.1}]
+    if {[llength $top_gates]} { set upper [expr {min($upper, $top_middle - 0.15 - 0.25)}] }
+    if {[llength $bottom_gates]} { set lower [expr {max($lower, $bottom_middle + 0.15 + 0.25)}] }
+    set sources [llength $source_nets]
+    set drains [llength $drain_nets]
+    set room [expr {$upper - $lower}]
+    if {[catch {fit_tracks $room $sources $drains $source_width $track_width $track_space} fitted]} {
+        error "row [dict get $options name]: $fitted"
+    }
+    lassign $fitted source_width track_width track_space needed
+    # room left over widens the source tracks, which carry the row's current
+    set spare [expr {$room - $needed}]
+    if {$spare > 0.01} {
+        set source_width [expr {$source_width + floor($spare / $sources / 0.005) * 0.005}]
+        set needed [expr {$sources * $source_width + $drains * $track_width + ($sources + $drains - 1) * $track_space}]
+    }
+    set track_y [expr {ceil(($upper + $lower - $needed) / 2.0 / 0.005) * 0.005}]
+    set lines {}
+    foreach net $track_nets {
+        set width [expr {$net in $source_nets ? $source_width : $track_width}]
+        lappend lines [list $net [expr {$track_y + $width / 2.0}] $width]
+        set track_y [snap [expr {$track_y + $width + $track_space}]]
+    }
+
+    # gate buses
+    set bus_of [dict create]
+    set index 0
+    foreach net $top_gates {
+        set middle [expr {$top_middle + $index * $bus_pitch}]
+        lappend lines [list $net $middle 0.3]
+        dict set bus_of $net [list top $index $middle]
+        incr index
+    }
+    set index 0
+    foreach net $bottom_gates {
+        set middle [expr {$bottom_middle - $index * $bus_pitch}]
+        lappend lines [list $net $middle 0.3]
+        dict set bus_of $net [list bottom $index $middle]
+        incr index
+    }
+
+    # metal3 lines from the channel and vias on the columns
+    foreach line $lines {
+        lassign $line net middle width
+        lassign [dict get $columns $net] cx1 cx2
+        rect metal3 $cx1 [expr {$middle - $width / 2.0}] $end [expr {$middle + $width / 2.0}]
+        via_area via3 $cx1 [expr {$middle - $width / 2.0}] $cx2 [expr {$middle + $width / 2.0}]
+    }
+    set center_of [dict create]
+    foreach line [lrange $lines 0 [llength $track_nets]-1] { dict set center_of [lindex $line 0] [lindex $line 1] }
+
+    # strips and gates of each unit
+    foreach info $placed {
+        set role [dict get $info role]
+        if {$role eq "dummy"} continue
+        set pins [dict get $nets $role]
+        set strips [dict get $info strips]
+        set index 0
+        foreach strip $strips {
+            lassign $strip x1 y1 x2 y2
+            set net [dict get $pins [expr {$index % 2 == 0 ? "source" : "drain"}]]
+            via via2 [expr {($x1 + $x2) / 2.0}] [dict get $center_of $net]
+            incr index
+        }
+        set gate [dict get $pins gate]
+        if {![dict exists $bus_of $gate]} { error "gate net $gate of $role has no bus in row [dict get $options name]" }
+        lassign [dict get $bus_of $gate] side level middle
+        set strap [dict get $info [expr {$side eq "top" ? "top_strap" : "bottom_strap"}]]
+        lassign $strap gx1 gy1 gx2 gy2
+        set strap_middle [expr {($gy1 + $gy2) / 2.0}]
+        set places [lmap strip [lrange $strips 1 end-1] {
+            expr {([lindex $strip 0] + [lindex $strip 2]) / 2.0}
+        }]
+        if {[llength $places] == 0} { set places [list [expr {($gx1 + $gx2) / 2.0}]] }
+        foreach place $places {
+            if {$level > 0} {
+                rect metal2 [expr {$place - 0.15}] [expr {min($strap_middle, $middle) - 0.15}] \
+                    [expr {$place + 0.15}] [expr {max($strap_middle, $middle) + 0.15}]
+            }
+            via via2 $place $middle
+        }
+    }
+
+    # tap strip, dummies tied to it
+    set tap_middle [tap_strip $kind $start $end $y0 $tap_height]
+    rect metal1 [lindex [dict get $columns $rail] 0] [expr {$tap_middle - 0.2}] $start [expr {$tap_middle + 0.2}]
+    stack_to_metal4 [dict get $columns $rail] $tap_middle
+    set dummies {}
+    set units_placed {}
+    foreach info $placed {
+        lassign [dict get $info bbox] bx1 by1 bx2 by2
+        if {[dict get $info role] eq "dummy"} {
+            rect metal1 $bx1 $by1 $bx2 $by2
+            rect metal1 $bx1 [expr {$tap_middle - 0.2}] $bx2 $by1
+            lappend dummies [dict get $info bbox]
+        } else {
+            lappend units_placed [list [dict get $info role] [dict get $info bbox]]
+        }
+    }
+
+    set top -1e9
+    foreach info $placed { set top [expr {max($top, [lindex [dict get $info bbox] 3])}] }
+    foreach line $lines { set top [expr {max($top, [lindex $line 1] + 0.15)}] }
+    return [dict create lines $lines units $units_placed dummies $dummies top $top \
+        bbox [list $start $y0 $end $top] rail $rail]
 }

@@ -119,7 +119,11 @@ proc build_pair {} {
         $direct_fingers $mirrored_fingers $finger_width $length]
     save tia_pair
     gds write tia_pair
+    return [dict merge $array [dict create ring $ring]]
 }
+
+# the top cell sources this file to place the array
+if {[info exists ::pair_library]} return
 
 # magic returns 0 after a script error, so the exit code is set here
 if {[catch build_pair message]} {

@@ -5,10 +5,12 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root casmire bench.tcl]
 source [file join $root casmire passive.tcl]
 source [file join $root benches tia gm.tcl]
+source [file join $root benches tia startup.tcl]
 
 set spec [::casmire::spec::read [file join $root signoff tia.limits.toml]]
 set netlist [file join $root build netlist tia.spice]
 set decks [file join $root benches tia]
+set benches $decks
 set cases [file join $root tests cases benches]
 set base [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
 set folder [file join $base casmire_benches_[pid]]
@@ -192,10 +194,10 @@ test benches-supply-factors {twice the supply, or the core alone, fails the comp
         [agrees [::casmire::bench::figure $op core_ma] $::supply_hand 0.01]
 } -result {0 0}
 
-# startup deck on a stand-in cell
+# startup bench on a stand-in cell
 
-# the stand-in with the given parameters; every shift is in volts and lasts
-# from pulse_start to pulse_end
+# the stand-in with the given parameters, in one netlist file; every shift is
+# in volts and lasts from pulse_start to pulse_end
 proc stand_in {name args} {
     global folder cases
     set values [dict create supply_ma 2.0 pulse_start 1u pulse_end 200u shift_cm 0 shift_iref 0 \
@@ -204,17 +206,21 @@ proc stand_in {name args} {
         if {![dict exists $values $key]} { error "no parameter $key" }
         dict set values $key $value
     }
+    set fid [open [file join $cases fake_tia.spice]]
+    set cell [read $fid]
+    close $fid
+    file mkdir $folder
     set path [file join $folder $name.spice]
     set fid [open $path w]
     puts $fid ".param [join [lmap {key value} $values {string cat $key = $value}]]"
+    puts -nonewline $fid $cell
     close $fid
-    list $path [file join $cases fake_tia.spice]
+    return $path
 }
 
-proc startup {name netlists {deck ""}} {
-    global folder decks typical
-    if {$deck eq ""} { set deck [file join $decks startup.sp] }
-    set result [::casmire::bench::run $deck $typical $netlists [file join $folder $name]]
+proc startup {name netlist} {
+    global folder benches typical
+    set result [::casmire::bench::command [file join $benches startup.tcl] $typical $netlist [file join $folder $name]]
     list [format %g [::casmire::bench::figure $result started]] [format %.2f [::casmire::bench::figure $result settle_us]]
 }
 
@@ -253,18 +259,32 @@ test benches-startup-case-3 {a step within the late reference's last window fail
     startup case_3 [stand_in case_3 shift_cm 30m pulse_start 55u pulse_end 56u]
 } -result {0 45.90}
 
-test benches-startup-short-run {a transient that ends before the last window gives no figure} -body {
-    set fid [open [file join $decks startup.sp]]
+test benches-startup-short-run {a transient that ends before the last window fails the bench} -body {
+    set fid [open [file join $benches startup.sp]]
     set text [read $fid]
     close $fid
-    set short [string map {"tran 20n 150u uic" "tran 20n 100u uic"} $text]
+    set short [string map {{tran 2u $&tend uic} {tran 2u 40u uic}} $text]
     if {$short eq $text} { error "startup.sp has no tran line to shorten" }
-    set deck [file join $folder short.sp]
+    file mkdir [file join $folder short]
+    set deck [file join $folder short short.sp]
     set fid [open $deck w]
     puts -nonewline $fid $short
     close $fid
-    startup short [stand_in short] $deck
-} -returnCodes error -match glob -result {ngspice: Error: the transient stopped at 100 us, before the last window}
+    set header [file join $folder short header.spice]
+    set fid [open $header w]
+    puts $fid [::casmire::bench::header $typical {}]
+    close $fid
+    exec [info nameofexecutable] [file join $benches startup.tcl] -netlist [stand_in short] -header $header \
+        -dir [file join $folder short] -deck $deck 2>@1
+} -returnCodes error -match glob -result {startup: case 1: ngspice: Error: the transient stopped at 40 us, before the last window*}
+
+test benches-startup-no-case-line {a deck without the case's .param line fails} -body {
+    set deck [file join $folder no_case.sp]
+    set fid [open $deck w]
+    puts $fid "title\n.control\n.endc\n.end"
+    close $fid
+    ::casmire::startup::text $deck $deck $deck {ramp 1u}
+} -returnCodes error -match glob -result {deck * has no .param ramp= line for the case}
 
 # startup deck on the tia
 
@@ -289,13 +309,13 @@ proc without {name cards} {
 set cold [::casmire::spec::corner $spec ss_cold_low]
 
 test benches-startup-tia {the tia starts at ss_cold_low} -body {
-    set result [::casmire::bench::run [file join $decks startup.sp] $cold [list $netlist] [file join $folder tia_start]]
+    set result [::casmire::bench::command [file join $benches startup.tcl] $cold $netlist [file join $folder tia_start]]
     format %g [::casmire::bench::figure $result started]
 } -result 1
 
 test benches-startup-held-off {the tia without its start-up pull-downs holds itself off at ss_cold_low} -body {
     set copy [without no_start_up {XMsu1 XMsu2}]
-    set result [::casmire::bench::run [file join $decks startup.sp] $cold [list $copy] [file join $folder tia_held]]
+    set result [::casmire::bench::command [file join $benches startup.tcl] $cold $copy [file join $folder tia_held]]
     format %g [::casmire::bench::figure $result started]
 } -result 0
 

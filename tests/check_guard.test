@@ -15,9 +15,9 @@ proc read_case {name} {
 }
 
 # report lines joined, then the verdict line
-proc analyse {name {net vss}} {
-    lassign [::guard::analyse [read_case $name.dump] $net] lines failure
-    return [list [join $lines \n] [::guard::verdict $failure]]
+proc analyse {name {net vss} {kind ptap}} {
+    lassign [::guard::analyse [read_case $name.dump] $net $kind] lines failure
+    return [list [join $lines \n] [::guard::verdict $failure $kind]]
 }
 
 proc line_of {text prefix} {
@@ -414,6 +414,113 @@ test guard-7.3 {a cut in the top metal1 of the generated ring is reported at the
 } -cleanup {
     file delete -force $folder
 } -result {1 {metal1 ring widths (um): left 0.300, right 0.300, bottom 0.300, top open} {metal1 ring gap: CUT} {guard ring: FAIL: metal1 ring is open at CUT}}
+
+# n-tap ring of a pmos well
+
+test guard-8.1 {an n-tap ring 5 nm wider than both minimums passes} -body {
+    lassign [analyse ntap_wider vdd ntap] lines verdict
+    list [line_of $lines "array:"] [line_of $lines "n-tap ring widths"] \
+        [line_of $lines "metal1 ring widths"] [line_of $lines "ring net labels"] $verdict
+} -result {{array: 1 pmos gates in x 1.000..1.130 y 0.500..1.500 um} {n-tap ring widths (um): left 0.305, right 0.305, bottom 0.305, top 0.305} {metal1 ring widths (um): left 0.165, right 0.165, bottom 0.165, top 0.165} {ring net labels: vdd (probed on nsubdiffcont at -0.155 1.000 um)} {n-tap guard ring: PASS}}
+
+test guard-8.2 {an n-tap side 5 nm narrower than 0.30 um fails} -body {
+    lassign [analyse ntap_diff_narrow vdd ntap] lines verdict
+    list [line_of $lines "n-tap ring narrowest"] $verdict
+} -result {{n-tap ring narrowest side: top 0.295 um, minimum 0.300 um} {n-tap guard ring: FAIL: n-tap ring top side is 0.295 um, below 0.300 um}}
+
+test guard-8.3 {a metal1 side of the n-tap ring 5 nm narrower than 0.16 um fails} -body {
+    lindex [analyse ntap_metal_narrow vdd ntap] 1
+} -result {n-tap guard ring: FAIL: metal1 ring right side is 0.155 um, below 0.160 um}
+
+test guard-8.4 {a cut in the left n-tap side fails with the side and its location} -body {
+    lassign [analyse ntap_gap_left vdd ntap] lines verdict
+    list [line_of $lines "n-tap ring widths"] [line_of $lines "gates enclosed"] $verdict
+} -result {{n-tap ring widths (um): left open, right 0.305, bottom 0.305, top 0.305} {gates enclosed: none (the ring is open)} {n-tap guard ring: FAIL: n-tap ring is open at x -0.305..0.000 y 0.800..1.200 um}}
+
+test guard-8.5 {an n-tap ring on vss fails when vdd is asked for} -body {
+    lassign [analyse ntap_wrong_net vdd ntap] lines verdict
+    list [line_of $lines "ring net labels"] $verdict
+} -result {{ring net labels: vss (probed on nsubdiffcont at -0.155 1.000 um)} {n-tap guard ring: FAIL: ring metal1 net does not carry the label vdd}}
+
+test guard-8.6 {an n-tap ring shorted to a signal names the signal} -body {
+    lindex [analyse ntap_net_short vdd ntap] 1
+} -result {n-tap guard ring: FAIL: ring metal1 net carries labels other than vdd: out}
+
+test guard-8.7 {an n-tap ring around an nmos is no p-tap ring} -body {
+    lassign [analyse ntap_around_nmos] lines verdict
+    list [line_of $lines "p-diffusion ring"] $verdict
+} -result {{p-diffusion ring: none around the array} {guard ring: FAIL: no guard ring: no p-diffusion surrounds the array}}
+
+test guard-8.8 {a p-tap ring around a pmos is no n-tap ring} -body {
+    lassign [analyse ptap_around_pmos vdd ntap] lines verdict
+    list [line_of $lines "n-tap ring"] $verdict
+} -result {{n-tap ring: none around the array} {n-tap guard ring: FAIL: no guard ring: no n-tap surrounds the array}}
+
+test guard-8.9 {a dump without the n-tap classes is an error under ntap} -body {
+    ::guard::analyse [read_case just_wider.dump] vdd ntap
+} -returnCodes error -result {dump has no class line for nsubdiff}
+
+test guard-8.10 {an unknown ring type is an error} -body {
+    ::guard::analyse [read_case just_wider.dump] vss nwell
+} -returnCodes error -result {unknown ring type "nwell" (ptap or ntap)}
+
+# the n-tap ring through magic, on cells drawn by ntap_cells.tcl
+
+test guard-9.1 {a drawn n-tap ring around a kit pmos passes through magic} -body {
+    lassign [run_check -ring ntap -net vdd [file join $cases ntap_ring.mag] ntap_ring] status output
+    list $status [line_of $output "array:"] [line_of $output "n-tap ring widths"] \
+        [line_of $output "metal1 ring widths"] [line_of $output "gates enclosed"] \
+        [line_of $output "ring net labels"] [last_line $output]
+} -result {0 {array: 8 pmos gates in x 2.150..8.810 y 1.970..6.970 um} {n-tap ring widths (um): left 0.360, right 0.360, bottom 0.360, top 0.360} {metal1 ring widths (um): left 0.240, right 0.240, bottom 0.240, top 0.240} {gates enclosed: 8} {ring net labels: vdd (probed on nsubdiffcont at -0.180 4.470 um)} {n-tap guard ring: PASS}}
+
+test guard-9.2 {without -net the n-tap ring is held to vdd and its dump gives the same verdict} -setup {
+    set folder [scratch ntap_dump]
+} -body {
+    set dump [file join $folder ntap_ring.dump]
+    lassign [run_check -ring ntap -dump $dump [file join $cases ntap_ring.mag] ntap_ring] status output
+    set text [read_case $dump]
+    list $status [last_line $output] [lindex [::guard::analyse $text vdd ntap] 1] \
+        [regexp -line {^net nsubdiffcont -0.180 4.470 vdd$} $text]
+} -cleanup {
+    file delete -force $folder
+} -result {0 {n-tap guard ring: PASS} {} 1}
+
+test guard-9.3 {a drawn cut through the right side of the n-tap ring fails through magic} -body {
+    lassign [run_check -ring ntap -net vdd [file join $cases ntap_cut.mag] ntap_cut] status output
+    list $status [line_of $output "n-tap ring widths"] [last_line $output]
+} -result {1 {n-tap ring widths (um): left 0.360, right open, bottom 0.360, top 0.360} {n-tap guard ring: FAIL: n-tap ring is open at x 11.000..11.360 y 4.000..4.500 um; metal1 ring is open at x 11.060..11.300 y 4.000..4.500 um}}
+
+test guard-9.4 {the drawn n-tap ring is not held as a p-tap ring} -body {
+    run_check [file join $cases ntap_ring.mag] ntap_ring
+} -result {1 {guard ring: FAIL: no devices found (no nmos gate in the cell)}}
+
+test guard-9.5 {a drawn p-tap ring around an nmos has no pmos to hold under ntap} -body {
+    run_check -ring ntap -net vdd [file join $cases ring.mag] ring
+} -result {1 {n-tap guard ring: FAIL: no devices found (no pmos gate in the cell)}}
+
+test guard-9.6 {a missing layout fails under ntap} -body {
+    run_check -ring ntap -net vdd [file join $cases nothere.gds] tia
+} -result [list 1 "n-tap guard ring: FAIL: layout not found: [file join $cases nothere.gds]"]
+
+test guard-9.7 {a garbled ring type fails} -body {
+    lassign [run_check -ring nwell [file join $cases ntap_ring.mag] ntap_ring] status output
+    list $status [last_line $output]
+} -result {1 {guard ring: FAIL: unknown ring type "nwell" (ptap or ntap)}}
+
+test guard-9.8 {a ring type left without its value fails} -body {
+    lassign [run_check [file join $cases ntap_ring.mag] ntap_ring -ring] status output
+    list $status [last_line $output]
+} -result {1 {guard ring: FAIL: unknown ring type "" (ptap or ntap)}}
+
+# labels on the ring's net
+
+test guard-10.1 {dummy terminals and the supply of a placed cell pass, with the instance named by a dot or a slash} -body {
+    ::guard::Foreign {vss xpair.dummy_0_1.D0 xpair.dummy_1_6.G pair_0/dummy_0_1.S1 xpair.vss} vss
+} -result {}
+
+test guard-10.2 {a signal of the top cell or of the placed cell on the ring's net is foreign} -body {
+    ::guard::Foreign {vss vbpc xpair.inp xpair.dummy_0_1.D0} vss
+} -result {vbpc xpair.inp}
 
 if {[info exists pair_folder]} { file delete -force $pair_folder }
 

@@ -174,4 +174,35 @@ test mos-size-fractional {ng of 1.5 is an error} -body {
 
 file delete -force [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] casmire_sizes_[pid]]
 
+# interleaving of matched groups
+
+proc counted {sequence} {
+    set counts [dict create]
+    foreach name $sequence { dict incr counts $name }
+    return [lsort -stride 2 -index 0 $counts]
+}
+
+test interleave-even {even counts give a mirrored row that keeps every count, so every centroid is at the centre} -body {
+    set sequence [::layout::interleave {Mk1 6 Mk2 6 Md 2}]
+    set units [row 0 $sequence]
+    list [counted $sequence] [expr {$sequence eq [lreverse $sequence]}] \
+        [lindex [::layout::worst_centroid $units] 1]
+} -result {{Md 2 Mk1 6 Mk2 6} 1 0.0}
+
+test interleave-spread {the smaller device is spread over the row, not bunched at one end} -body {
+    set sequence [::layout::interleave {A 8 B 2}]
+    list $sequence
+} -result {{A A B A A A A B A A}}
+
+test interleave-odd-middle {of the odd counts the first listed takes the middle, the next its left and the third its right} -body {
+    set sequence [::layout::interleave {Mr 1 Mta 3 Mb 1}]
+    list $sequence [lindex $sequence [expr {[llength $sequence] / 2}]]
+} -result {{Mta Mta Mr Mb Mta} Mr}
+
+test interleave-order {the same counts given in the other order keep every count and the mirror} -body {
+    set first [::layout::interleave {A 4 B 2}]
+    set second [::layout::interleave {B 2 A 4}]
+    list [counted $first] [counted $second] [expr {$first eq [lreverse $first]}] [expr {$second eq [lreverse $second]}]
+} -result {{A 4 B 2} {A 4 B 2} 1 1}
+
 cleanupTests

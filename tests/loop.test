@@ -171,6 +171,17 @@ test loop-cf-surgery {after the surgery only the probe joins each output to its 
     list $joins [dict get $surgery report]
 } -result {{vpp vpn} {{outp: xrf2 and xcfb2 to inn} {outn: xrf1 and xcfb1 to inp} {common mode: vcmfb at xmk2, xmk1}}}
 
+test loop-pieces-hand {with each net cut into pieces, as an extraction with wire resistance names them, the loop agrees with the hand calculation} -body {
+    lassign [bench pieces] status figures
+    agree $figures $with_cf
+} -result {1 1 1 1 1 1}
+
+test loop-pieces-surgery {the pieces are matched by their net, either end of a finger may be its drain, and the probe sits at RF's own piece} -body {
+    set surgery [::casmire::loop::surgery [file join $cases pieces.spice]]
+    set probes [lsearch -all -inline -regexp [split [dict get $surgery text] \n] {^v(pp|pn|pc) }]
+    list $probes [dict get $surgery report]
+} -result {{{vpp fbp outp__a1 dc 0 ac 0} {vpn fbn outn__a1 dc 0 ac 0} {vpc cmg vcmfb__d1 dc 0 ac 0}} {{outp: xrf2 and xcfb2 to inn} {outn: xrf1 and xcfb1 to inp} {common mode: vcmfb at xmk2, xmk1, xmk1b}}}
+
 test loop-cf-unbroken {with the cmim left across the break the margin is off the hand calculation, so the test can tell} -body {
     set surgery [::casmire::loop::surgery [file join $cases feedback_cap.spice]]
     dict set surgery text [string map {"XCfb1 inp fbn" "XCfb1 inp outn" "XCfb2 fbp inn" "XCfb2 outp inn"} [dict get $surgery text]]

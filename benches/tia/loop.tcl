@@ -14,6 +14,14 @@ namespace eval ::casmire::loop {
         outn {net fbn voltage vpn current ipn}
     }
     variable gates {net cmg voltage vpc current ipc}
+
+    # starting values of the bias nets, in V
+    variable starts {
+        taila 0.3 tailb 0.29 y1 0.23 y2 0.23 vcmfb 0.34 ctail 0.28 vr 0.26 vbnc 0.62
+        vcm 0.64 vsense 0.65 su 0 x1 {{vdd-0.22}} x2 {{vdd-0.22}} p1 {{vdd-0.22}}
+        p2 {{vdd-0.22}} qm {{vdd-0.21}} d1b {{vdd-0.5}} d2b {{vdd-0.5}} vbp {{vdd-0.52}}
+        cma {{vdd-0.54}} cmb {{vdd-0.54}} vbpc {{vdd-0.69}}
+    }
 }
 
 # cards as {first last text}, continuation lines joined and "name = value" closed up
@@ -106,6 +114,13 @@ proc ::casmire::loop::body {netlist cards} {
     return [list $start $end $devices]
 }
 
+# An extracted netlist with wire resistance names the pieces of a net
+# NET__PIECE, so devices are matched by the net before the two underscores.
+proc ::casmire::loop::net {node} {
+    regsub {__.*$} $node {} net
+    return $net
+}
+
 # the copy of the netlist with the probes in, and what was broken
 proc ::casmire::loop::surgery {netlist} {
     variable cell
@@ -118,6 +133,7 @@ proc ::casmire::loop::surgery {netlist} {
 
     # feedback branches
     set inputs {}
+    set broken [dict create]
     set changes [dict create]
     set report {}
     dict for {out names} $breaks {
@@ -126,11 +142,11 @@ proc ::casmire::loop::surgery {netlist} {
             lassign $device name nodes model
             if {$model ne "rppd"} continue
             if {[llength $nodes] != 3} { error "netlist $netlist: rppd $name has [llength $nodes] nodes, not 3" }
-            set ends [lrange $nodes 0 1]
+            set ends [lmap node [lrange $nodes 0 1] { net $node }]
             set at [lsearch -exact $ends $out]
             if {$at < 0} continue
             set other [lindex $ends [expr {1 - $at}]]
-            if {$other in {inp inn}} { lappend candidates [list $name $other] }
+            if {$other in {inp inn}} { lappend candidates [list $name $other [lindex $nodes $at]] }
         }
         if {[llength $candidates] == 0} {
             error "netlist $netlist: no feedback resistor (rppd) between $out and an input"
@@ -138,21 +154,23 @@ proc ::casmire::loop::surgery {netlist} {
         if {[llength $candidates] > 1} {
             error "netlist $netlist: $out has [llength $candidates] feedback resistor candidates ([join [lmap item $candidates {lindex $item 0}] {, }])"
         }
-        lassign [lindex $candidates 0] resistor input
+        lassign [lindex $candidates 0] resistor input node
         lappend inputs $input
+        dict set broken $out $node
 
         set branch [list $resistor]
         foreach device $devices {
             lassign $device name nodes model
-            if {$model eq "cap_cmim" && [lsort [lrange $nodes 0 1]] eq [lsort [list $out $input]]} {
+            set ends [lmap item [lrange $nodes 0 1] { net $item }]
+            if {$model eq "cap_cmim" && [lsort $ends] eq [lsort [list $out $input]]} {
                 lappend branch $name
             }
         }
         foreach device $devices {
             lassign $device name nodes model index
             if {$name ni $branch} continue
-            set position [lsearch -exact [lrange $nodes 0 1] $out]
-            dict set changes $index [list [expr {$position + 1}] [dict get $names net]]
+            set position [lsearch -exact [lmap item [lrange $nodes 0 1] { net $item }] $out]
+            dict set changes $index [list [expr {$position + 1}] [dict get $breaks $out net]]
         }
         lappend report "$out: [join $branch { and }] to $input"
     }
@@ -164,31 +182,37 @@ proc ::casmire::loop::surgery {netlist} {
     set sinks {}
     foreach out [dict keys $breaks] {
         set below {}
+        # an extraction may name either end of a finger its drain
         foreach device $devices {
             lassign $device name nodes model
-            if {$model eq $nmos && [lindex $nodes 0] eq $out} { lappend below [lindex $nodes 2] }
+            if {$model ne $nmos} continue
+            set ends [list [net [lindex $nodes 0]] [net [lindex $nodes 2]]]
+            set at [lsearch -exact $ends $out]
+            if {$at >= 0} { lappend below [lindex $ends [expr {1 - $at}]] }
         }
+        set below [lsort -unique $below]
         if {[llength $below] == 0} { error "netlist $netlist: no nmos cascode on $out for the common-mode loop" }
         set side {}
         foreach device $devices {
             lassign $device name nodes model
-            if {$model eq $nmos && [lindex $nodes 0] in $below && [lindex $nodes 0] ne [lindex $nodes 2]} {
-                lappend side $device
-            }
+            if {$model ne $nmos} continue
+            set ends [list [net [lindex $nodes 0]] [net [lindex $nodes 2]]]
+            if {$out in $ends || [lindex $ends 0] eq [lindex $ends 1]} continue
+            if {[lindex $ends 0] in $below || [lindex $ends 1] in $below} { lappend side $device }
         }
         if {[llength $side] == 0} { error "netlist $netlist: no nmos sink under the cascode of $out" }
         lappend sinks {*}$side
     }
-    set controls [lsort -unique [lmap device $sinks {lindex $device 1 1}]]
+    set controls [lsort -unique [lmap device $sinks { net [lindex $device 1 1] }]]
     if {[llength $controls] != 1} {
         error "netlist $netlist: the output sinks have their gates on [join $controls {, }], not on one net"
     }
-    set control [lindex $controls 0]
-    if {$control in $ports} { error "netlist $netlist: the output sinks have their gates on port $control" }
+    if {[lindex $controls 0] in $ports} { error "netlist $netlist: the output sinks have their gates on port [lindex $controls 0]" }
+    set control [lindex [lsort [lmap device $sinks { lindex $device 1 1 }]] 0]
     foreach device $sinks {
         dict set changes [lindex $device 3] [list 2 [dict get $gates net]]
     }
-    lappend report "common mode: $control at [join [lmap device $sinks {lindex $device 0}] {, }]"
+    lappend report "common mode: [net $control] at [join [lmap device $sinks {lindex $device 0}] {, }]"
 
     # probe names must be new to the cell
     set used $ports
@@ -201,7 +225,7 @@ proc ::casmire::loop::surgery {netlist} {
     set probe_lines {}
     dict for {out names} $breaks {
         dict with names {
-            lappend probe_lines "$voltage $net $out dc 0 ac 0" "$current 0 $net dc 0 ac 0"
+            lappend probe_lines "$voltage $net [dict get $broken $out] dc 0 ac 0" "$current 0 $net dc 0 ac 0"
         }
     }
     dict with gates {
@@ -232,6 +256,22 @@ proc ::casmire::loop::surgery {netlist} {
     return [dict create text [join $output \n] report $report control $control]
 }
 
+# The feedback loops leave ngspice without a solution from zero, so every
+# bias net that the copy has starts between its tt and ss_cold_low values.
+proc ::casmire::loop::Starts {copy} {
+    variable starts
+    lassign [cards $copy] lines cards
+    lassign [body $copy $cards] start end devices
+    set present {}
+    foreach device $devices { lappend present {*}[lindex $device 1] }
+    set result {}
+    dict for {net value} $starts {
+        if {$net in $present} { lappend result "v(xdut.$net)=$value" }
+    }
+    foreach port {outp outn inp inn} { lappend result "v($port)=0.65" }
+    return [linsert $result 0 v(iref)=0.36]
+}
+
 # deck lines shared by the benches on the broken copy
 proc ::casmire::loop::stimulus {header copy} {
     variable cell
@@ -241,8 +281,7 @@ proc ::casmire::loop::stimulus {header copy} {
         "vsupply vdd 0 {vdd}" \
         "iref vdd iref {20u*iref_scale}" \
         "xdut inp inn outp outn vdd 0 iref $cell" \
-        "* the feedback loops leave ngspice without a solution from zero, so it starts near VCM" \
-        ".nodeset v(outp)={0.62*vdd} v(outn)={0.62*vdd} v(inp)={0.62*vdd} v(inn)={0.62*vdd}" \
+        ".nodeset [join [Starts $copy]]" \
         ".options itl1=400"]
 }
 
@@ -340,22 +379,7 @@ proc ::casmire::loop::run {surgery header folder} {
 
 # the netlist, header and folder from the arguments, else from signoff
 proc ::casmire::loop::options {arguments} {
-    global env
-    set usage "usage: [file tail [info script]] ?-netlist FILE? ?-header FILE? ?-dir FOLDER?"
-    set names {-netlist SIGNOFF_NETLIST -header SIGNOFF_HEADER -dir SIGNOFF_DIR}
-    set values [dict create]
-    foreach {option variable} $names {
-        if {[info exists env($variable)]} { dict set values $option $env($variable) }
-    }
-    if {[llength $arguments] % 2} { error $usage }
-    foreach {option value} $arguments {
-        if {![dict exists $names $option]} { error "unknown option $option; $usage" }
-        dict set values $option $value
-    }
-    foreach {option variable} $names {
-        if {![dict exists $values $option]} { error "neither $option nor $variable is given; $usage" }
-    }
-    return $values
+    return [::casmire::bench::options $arguments [info script] {}]
 }
 
 # A loop whose gain at 1 kHz is not positive has its figures withheld, so

@@ -24,4 +24,21 @@ evr vr_fixed vss vdd vss 0.2
 vmove_vr vr vr_fixed pwl(0 0 {pulse_start} 0 {pulse_start + 1n} {shift_vr} {pulse_end} {shift_vr} {pulse_end + 1n} 0)
 evcmfb vcmfb_fixed vss vdd vss 0.35
 vmove_vcmfb vcmfb vcmfb_fixed pwl(0 0 {pulse_start} 0 {pulse_start + 1n} {shift_vcmfb} {pulse_end} {shift_vcmfb} {pulse_end + 1n} 0)
+* the other nets of the tia, so that the deck's nodesets find them
+rnet_taila taila vss 1meg
+rnet_tailb tailb vss 1meg
+rnet_y1 y1 vss 1meg
+rnet_y2 y2 vss 1meg
+rnet_ctail ctail vss 1meg
+rnet_vsense vsense vss 1meg
+rnet_su su vss 1meg
+rnet_x1 x1 vss 1meg
+rnet_x2 x2 vss 1meg
+rnet_p1 p1 vss 1meg
+rnet_p2 p2 vss 1meg
+rnet_qm qm vss 1meg
+rnet_d1b d1b vss 1meg
+rnet_d2b d2b vss 1meg
+rnet_cma cma vss 1meg
+rnet_cmb cmb vss 1meg
 .ends

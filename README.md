@@ -2,7 +2,7 @@
 
 Casmire sizes 1.2 V baseband amplifiers on IHP SG13G2 from gm/ID tables, proves the sizes against ngspice, and carries each sized block through xschem, Magic layout and sign-off. The first block is the baseband TIA of a four-path notch filter, the second a rail-to-rail class-AB buffer. Both must hold their specification from 1.08 V to 1.32 V and from -40 C to 125 C.
 
-The device tables are built from ngspice sweeps of the kit's models and read by casmire/table.tcl (doc/tables.md). `bin/casmire size tia` sizes the TIA from its specification (signoff/tia.limits.toml) and design choices (design/tia/choices.tcl), and writes the sizes into the xschem schematics (doc/tia.md). The input array tia_pair is laid out from those sizes by layout/tia_pair.tcl, and its guard ring is held by the project's own geometry check, layout/check_guard.tcl. Every other deliverable of Casmire architecture is listed in signoff/pending until it is built.
+The device tables are built from ngspice sweeps of the kit's models and read by casmire/table.tcl (doc/tables.md). `bin/casmire size tia` sizes the TIA from its specification (signoff/tia.limits.toml) and design choices (design/tia/choices.tcl), and writes the sizes into the xschem schematics (doc/tia.md). The whole TIA is laid out from those sizes by layout/tia.tcl, which places the input array tia_pair (layout/tia_pair.tcl) as its own cell, and layout/extblock.py adds the EXTBlock layer that Magic leaves out of rppd. The guard rings of the input array and of the PMOS well are held by the project's own geometry check, layout/check_guard.tcl. Every other deliverable of Casmire architecture is listed in signoff/pending until it is built.
 
 ## Commands
 
@@ -16,7 +16,9 @@ The device tables are built from ngspice sweeps of the kit's models and read by 
 | `make op` | Runs the operating point of the TIA schematic at the five locked corners and holds every device's saturation margin |
 | `make predict` | Runs `bin/casmire predict tia`, which looks up every MOS of design/tia/sizing.tcl in the tables and compares ID, gm and gds with an ngspice op at the five locked corners (doc/tia.md); `make check` runs it after the build |
 | `make benches` | Simulates the sized TIA (Zin, noise, supply, loop gain, transconductance) at the five locked corners into build/benches/tia/figures.tcl; `tclsh benches/tia/compare.tcl` then holds the tool's predictions against them |
-| `make check` | Builds the tables, runs the unit tests, `make`, the prediction proof, the guard-ring check and `signoff run signoff/tia.toml`, then prints signoff/pending |
+| `make layout` | Draws tia_pair and tia through Magic into build/mag/ and writes build/gds/tia_pair.gds and build/gds/tia.gds (the latter with EXTBlock added); the log prints each matched group's worst centroid, the input route resistances and the outline |
+| `make geometry` | Runs layout/check_guard.tcl on tia_pair, on the input array's ring as placed in tia, and on the n-tap ring of the PMOS well |
+| `make check` | Builds the tables, runs the unit tests, `make`, the prediction proof, the guard-ring checks and `signoff run signoff/tia.toml`, then prints signoff/pending |
 
 `make check` is the test command, and CI (.ci/run) runs nothing else. The unit tests end with a line `N passed, N failed`. A failing case listed in tests/misses.txt is reported but does not fail the run.
 
@@ -28,7 +30,7 @@ The device tables are built from ngspice sweeps of the kit's models and read by 
 | xschem 3.4 | Schematics and symbols, netlisted in batch with design/xschemrc |
 | ngspice 45 | Simulation with the kit's models |
 | Magic 8.3 | Layout, through the kit's device generators and magicrc |
-| KLayout 0.30 | The kit's DRC deck, run by signoff |
+| KLayout 0.30 | The kit's DRC deck, run by signoff, and the EXTBlock step layout/extblock.py |
 | tclsh 8.6 with tcllib | The tool, the project's checks and the unit tests |
 
 The kit is read from $PDK_ROOT/ihp-sg13g2 (PDK_ROOT defaults to /opt/pdk in CI). xschem writes no netlist when $HOME/.xschem is missing, so CI creates it.

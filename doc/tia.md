@@ -138,46 +138,128 @@ Mcb1 and Mcb2, below saturation at ff_hot_high, are within 0.6 % in ID and gm an
 
 The fault swapped_table_columns of signoff/tia.toml remakes the tt NMOS table with its id and gm data exchanged under the intact header. The reader loads that table, and the proof fails with 38 miss lines at tt (`signoff run signoff/tia.toml --only faults`, 2026-12-20).
 
+## Layout
+
+layout/tia.tcl draws the top cell tia from design/tia/sizing.tcl through the kit's Magic generators, so a new sizing gives a new layout without a hand edit (`make layout`). The cell is 577.0 um x 507.7 um. Every net has a vertical Metal4 column in a channel on the left side, and every row reaches its nets over Metal3 lines that run from the channel to the row's far end. From the bottom up the cell holds:
+
+| Region | Content |
+| --- | --- |
+| Input array | tia_pair as its own cell (instance xpair) with its p+ guard ring. Two Metal5 straps carry inp and inn from the channel across the array to its Metal4 columns at both ends. |
+| Resistors | RF1, RF2, Rs1, Rs2 and Rv (rppd, `bar 0`). The input pins lie on the Metal1 pads at RF's input ends. Each bent resistor of the schematic (Rs1 and Rs2, b = 3) is drawn as b + 1 straight pieces in series, each a share of the model's effective length. |
+| NMOS rows | tail (2 rows), bias_n, sink, cascode_n, cmfb and start, each over its own p+ tap strip on vss |
+| PMOS region | mirror (2 rows), cascode_diode, cascode_p, load and bias in one n-well with an n+ tap ring on vdd, each row over its own n+ tap strip |
+| MIM slabs | C2 as a block of 4 x 2 units, then C3, C4, Cf1, Cf2, Cs1, Cs2 and C1 side by side. Each capacitor is a Metal5 plate under its units and a TopMetal1 plate over them, and each plate has a tab into the gap below its slab, where a Metal5 strip takes it to the channel. |
+
+Every MIM unit has the size that sizing.tcl gives (75 um square for C2, C3, C4, Cf1 and Cf2), and each capacitor has exactly its m units. The kit's Magic generator limits cap_cmim to 30 um and draws larger units as cap_rfcmim, so the units are drawn from the layers (mimcap under a mimcc cut, as the generator draws them) and extract as cap_cmim.
+
+A row is a line of generated units with their gates joined (conn_gates 1), source and drain vias shortened to 90 % of the finger (at L of 0.5 um and more the full-height vias come within 0.11 um of the gate strap's Metal2, which breaks M2.b), and a two-finger dummy at each end tied to the tap strip. Each source and drain net of the row has a Metal3 track over the diffusion, and the room left over widens the source tracks. Each gate net has a Metal3 bus along a gate strap, and a second gate net on the same side lies beyond it, reached by Metal2 risers. The rails vss and vdd enter every row from the channel and from a column on the right side.
+
+### Matching
+
+The units of a matched group are dealt over its rows, and in each row they are interleaved and mirrored about the middle. A device with an even number of units in a row therefore has its centroid at the centre of that row, and the second row of a two-row group is the first one reversed. Of the devices with an odd count the first listed takes the middle. The generator prints the worst centroid of each group.
+
+| Group | Devices | Units | Worst centroid (um from the centre) |
+| --- | --- | --- | --- |
+| tail | Mr, Mta, Mtb | 1, 30 and 15 units of 3 or 6 fingers in 2 rows | Mr, 8.68 |
+| bias_n | Mct, Mb1, Mb2 | 4, 1 and 1 | Mb2, 4.02 |
+| sink | Mk1, Mk2, Md | 6, 6 and 2 | 0.00 |
+| cascode_n | Mn1, Mn2, Mbn | 6, 6 and 1 | 0.00 |
+| cmfb | Ma, Mb, Mv | 2, 2 and 1 | 0.00 |
+| start | Msd, Msu1, Msu2 | 1 each | Msu1, 1.91 |
+| mirror | M3a, M3b, M4a, M4b | 6, 2, 6 and 2 units of 43 fingers in 2 rows | 0.00 |
+| cascode_diode | Mcb1, Mcb2 | 4 each | 0.00 |
+| cascode_p | Mc1, Mc2 | 4 each | 0.00 |
+| load | Mla, Mlb, Mlm | 1 each | Mlm, 9.44 |
+| bias | Mpd, Mps, Mpv, Mpu, Mq1, Mq2 | 1 each | Mq1, 13.15 |
+
+Mr sits in the middle of the lower tail row, half a row pitch and half a unit from the centre of the two rows. The 1:3 mirrors, the cascode pairs, the sinks, the NMOS cascodes and the CMFB pair are exact. The input array is common-centroid to within 5 nm (doc/tia_pair.md).
+
+### Input routes
+
+The input pins lie on RF's Metal1 end pads, where the via1 to the rest of the input net lands, so RF joins at the pin. The route from each pin to RF's contact is 0.9 um of the 1.4 um pad, 0.094 ohm at 125 C from the kit's sheet resistance (layout/route.tcl, which takes the sheet and via resistances and temperature coefficients of the kit's process specification). The build prints it and stops when a route is over the budget of 1 ohm, and tests/route.test holds the figure to a hand calculation.
+
+The route from the pin to the gates carries no port current, but its thermal noise adds to the input. An earlier draw of 2026-12-21 reached the array through single via cuts (9 ohm each) and a 0.3 um Metal3 line, 62.6 ohm on inp and 74.2 ohm on inn in the unreduced extraction, and the noise at 10 MHz was 2.98 nV/rtHz at tt and 4.05 nV/rtHz at ss_hot_low, over the limit. The resistors now sit next to the array, every crossing of a wire with a column is a via array, the input and output tracks are 2 um wide, and the Metal5 straps feed the array's columns at both ends. The noise is then 2.62 nV/rtHz at tt and 3.74 nV/rtHz at ss_hot_low (signoff run of 2026-12-21, section Sign-off benches). The figures of the earlier draw come from runs of the noise deck on its extraction, in which the wire resistance of each net was shorted in turn (2026-12-21).
+
+### Guard rings
+
+`make geometry` runs layout/check_guard.tcl three times: on tia_pair alone, on the input array's p+ ring as placed in tia, and with `-ring ntap -net vdd` on the n+ tap ring of the PMOS well. The last two read the flattened tia, so a ring drawn inside tia_pair is checked where it is placed. The fault missing_guard_ring deletes the array's ring and is caught by the check on tia. The n-tap ring is 0.5 um of n+ diffusion under 0.4 um of Metal1.
+
+### EXTBlock
+
+Magic writes rppd without the EXTBlock layer, and layout/extblock.py (KLayout) adds it where the kit's rppd PCell draws it before sign-off: over the body with 0.2 um to either side, and over each contact head 0.18 um all round. The build prints the number of bodies it covered (11).
+
+### Sign-off results
+
+| Check | Result (signoff run of 2026-12-21) |
+| --- | --- |
+| DRC with the kit's KLayout deck | no violation |
+| LVS | every device and the seven ports match |
+| Extraction | R and C (parasitics = "rc"), about 2,700 transistors and 67,000 resistors |
+| Area (tia.area_um2) | 292,949 um2 (577.0 um x 507.7 um) |
+| MIM | 79,236 um2 in 17 units, of which C2's plate is 46,451 um2 (15.9 % of the cell) |
+| Faults | quarter_input_pair (spec:zin_100k), missing_guard_ring (geometry check), shorted_cascode_bias (lvs) and swapped_table_columns (prediction proof) are caught |
+
+The stretch row area (20,000 um2) is out of reach, as Casmire architecture (section Budgets) states for this Co: C2 alone is more than twice the row.
+
 ## Sign-off benches
 
-signoff/tia.toml runs the benches of benches/tia at the five locked corners, each feeding the block from {vdd} and iref from a current source of 20 uA times iref_scale. The TIA has no layout yet, so signoff simulates the schematic netlist. Each row then gives two items: the row itself, which fails because the layout is missing and stays in signoff/pending, and ROW/schematic, which holds the schematic to the limit.
+signoff/tia.toml runs the benches of benches/tia at the five locked corners, each feeding the block from {vdd} and iref from a current source of 20 uA times iref_scale. signoff simulates the netlist that it extracts from the layout with wire resistance and capacitance (parasitics = "rc"): about 2,700 transistors, one for each finger, and about 67,000 resistors. Three choices keep that netlist inside the time of a CI run:
+
+- Every bench sets a starting value (.nodeset) for each bias net, between its tt and ss_cold_low values. From the outputs alone the operating point took 400 to 900 Newton iterations on the extracted netlist (about 100 s), and with the starting values it takes about 10.
+- signoff/tia.toml selects ngspice's KLU solver for every simulation. The noise bench returns to the sparse solver, because ngspice aborts .noise under KLU.
+- The zin bench evaluates three frequencies (100 kHz, 10.05 MHz and 20 MHz) instead of a sweep, and the startup bench runs each case as its own simulation (below).
 
 | Bench | Deck | Stimulus | Prints | Row |
 | --- | --- | --- | --- | --- |
 | zin | zin.sp | AC current source between inp and inn, DC open | zin_100k_ohm, zin_20m_ohm, zin_ratio_db | zin_100k, zin_ratio |
 | noise | noise.sp | .noise of v(inp,inn) with the same current source as input, at 10 MHz | vn_10m_nv (open-circuit voltage at the port) | noise_10m |
 | supply | supply.sp | op | idd_ma (vdd current, which includes iref because its source hangs from vdd) | supply_current |
-| startup | startup.sp | three start-up cases, below | started, settle_us, with idd_op_ma, the per-case figures and the largest deviations | starts |
+| startup | startup.tcl (command bench) running startup.sp once for each case | three start-up cases, below | started, settle_us, idd_op_ma and the per-case figures | starts |
 | loop | loop.tcl (command bench) | Tian's probe at the RF and Cf output terminals and at the sink gates | dc_gain_db, pm_deg, ugf_mhz; cm_pm_deg only where the common-mode return ratio is positive at 1 kHz | dc_gain, phase_margin, cm_phase_margin |
 | offset | offset.sp | op with the inputs open, 40 mismatch samples at tt with fixed seeds | vos_mv, the differential output, which equals the input offset | offset_3sigma (stretch) |
 
-The run of `signoff run signoff/tia.toml` on 2026-12-20 met these rows on the schematic, with the same figures as `make benches` above: Zin 85.4 ohm and ratio 22.0 dB at ss_hot_low, noise 3.43 nV/rtHz at ss_hot_low, supply 2.885 mA at ff_hot_high, gain 56.4 dB at ss_hot_low, phase margin 59.8 deg at ff_hot_high, and started = 1 at all five corners. cm_phase_margin is not measured (above). The offset of 40 samples at tt has a mean of -0.03 mV and a sigma of 0.68 mV, so the 3-sigma bounds are -2.06 and +1.99 mV against the stretch row's 10 mV; all 40 values differ, and a second run gave the same values. tests/offset.test holds the offset bench against a known input offset without mismatch: 2 mV in series with one input moves vos_mv by 1.998 mV, with the sign of the side it is on.
+Every row is met on the extracted block except cm_phase_margin, which is not measured (above). The run of `signoff run signoff/tia.toml` on 2026-12-21 (before the startup bench's final settings, whose figures come from the CI run named in signoff/pending's history) gave:
+
+| Figure | Limit | tt | ss_cold_low | ss_hot_low | ff_cold_high | ff_hot_high |
+| --- | --- | --- | --- | --- | --- | --- |
+| zin_100k_ohm | 100 max | 65.9 | 59.4 | 95.8 | 49.5 | 77.3 |
+| zin_ratio_db | 20 min | 22.9 | 22.8 | 20.3 | 23.9 | 22.8 |
+| dc_gain_db | 45 min | 59.2 | 55.9 | 51.2 | 62.2 | 57.9 |
+| pm_deg | 55 min | 60.5 | 63.8 | 63.3 | 57.7 | 56.4 |
+| vn_10m_nv | 4 max | 2.62 | 2.11 | 3.74 | 1.88 | 3.36 |
+| idd_ma | 3 max | 2.824 | 2.662 | 2.742 | 2.935 | 2.974 |
+
+Against the schematic (section Simulated figures) the binding corners moved as follows:
+
+| Row | Corner | Schematic | Extracted |
+| --- | --- | --- | --- |
+| zin_100k | ss_hot_low | 85.4 ohm | 95.8 ohm |
+| zin_ratio | ss_hot_low | 22.0 dB | 20.3 dB |
+| dc_gain | ss_hot_low | 56.4 dB | 51.2 dB |
+| phase_margin | ff_hot_high | 59.8 deg | 56.4 deg |
+| noise_10m | ss_hot_low | 3.43 nV/rtHz | 3.74 nV/rtHz |
+| supply_current | ff_hot_high | 2.885 mA | 2.974 mA |
+| offset_3sigma (stretch) | tt | -2.06 to +1.99 mV | +1.00 to +2.66 mV |
+
+The noise study of this layout (section Layout) split the extra noise by cause: the route from the pins to the gates, and the wire resistance of x1, x2, p1, p2 and the tails, which lowers the loop gain at 10 MHz and so raises Zin there. The lower DC gain, the higher supply current and the offset of +1.83 mV (mean of the 40 samples, sigma 0.28 mV) were not traced to a cause. The sigma is less than half the schematic's 0.68 mV, because the extracted netlist gives each finger its own mismatch. tests/offset.test holds the offset bench against a known input offset without mismatch: 2 mV in series with one input moves vos_mv by 1.998 mV, with the sign of the side it is on.
 
 ### Start-up
 
-startup.sp holds four instances of tia in one transient of 150 us with Gear integration. A reference instance at the settled supply gives the operating point (op, with the reference's outputs and inputs set near VCM), and the other three are the cases.
+benches/tia/startup.tcl is a command bench. For each of three cases it writes startup.sp with the case's parameters into its own folder, includes signoff's header and netlist, and runs ngspice once. In each run the sources give the operating point their settled values (ngspice's dc value of a pwl source), so the op is the case's own reference, and the transient then starts from zero (uic) with Gear integration and steps of at most 2 us.
 
 | Case | Supply | Reference current | Window (last 10 us) |
 | --- | --- | --- | --- |
 | 1 | ramped from 0 in 1 us | present | 41 to 51 us |
 | 2 | ramped from 0 in 100 us | present | 140 to 150 us |
-| 3 | settled from the start | 0 until 10 us, full at 10.1 us, outputs held at 0 V by 10 ohm switches until then | 50.1 to 60.1 us |
+| 3 | at vdd from 1 ns | 0 until 10 us, full at 10.1 us, outputs held at 0 V by 10 ohm switches until then | 50.1 to 60.1 us |
 
-Each case runs to 50 us after the end of its ramp or step. started is 1 only when, in every case's window, the output common mode stays within 20 mV of the reference's and each of the seven bias nets (iref, vbp, vbpc, vbnc, vcm, vr and vcmfb) within 10 mV of its own, and the reference draws more than 1 mA. Every net that a mirror or a loop sets is compared, not only vcm, vbpc and vbnc: in the copy held off at ss_cold_low described below, those three stayed within 12 uV of the operating point in case 1, and of the bias nets only vcmfb moved, by 320 mV. With the core off only the bias branches draw current: 0.246 mA in a copy held off at ss_cold_low, and 0.34 to 0.37 mA as the operating point's supply less its core at the five corners. The live operating point draws 2.56 to 2.88 mA, so 1 mA lies a factor of about 2.5 from both. settle_us is the largest of the three settling times, each counted from the end of the ramp or step to the last time any compared net was out of its band. A transient that stops before 150 us prints an error line instead of started, so the run fails. Trapezoidal integration stopped with too small a step at 13 us on a copy without the start-up path at tt, and Gear is used for that reason.
+Each case runs to 50 us after the end of its ramp or step. started is 1 only when, in every case's window, the output common mode stays within 20 mV of the case's operating point and each of the seven bias nets (iref, vbp, vbpc, vbnc, vcm, vr and vcmfb) within 10 mV of its own, and every operating point draws more than 1 mA. Every net that a mirror or a loop sets is compared, not only vcm, vbpc and vbnc: in the copy held off at ss_cold_low described below, those three stayed within 12 uV of the operating point in case 1, and of the bias nets only vcmfb moved, by 320 mV. With the core off only the bias branches draw current: 0.246 mA in a copy held off at ss_cold_low, and 0.34 to 0.37 mA as the operating point's supply less its core at the five corners. The live operating point draws 2.56 to 2.97 mA, so 1 mA lies a factor of about 2.5 from both. settle_us is the largest of the three settling times, each counted from the end of the ramp or step to the last time any compared net was out of its band. A transient that stops before its end prints an error line, so the run fails.
 
-When the layout exists, the seven bias nets must be labelled in the top cell, because signoff probes only labelled nets under a layout fault.
+In one run with three copies of the extracted block, every copy took the small steps of the fast ramp, and the run had reached 57 us after 14.5 minutes. The bench therefore runs the three cases as three ngspice runs at once. With all five corners at once on this 8-core machine (runs of 2026-12-21), four corners took 5.5 to 6.5 minutes, and ss_cold_low, whose 100 us ramp takes the smallest steps, more than 15 minutes. Trapezoidal integration stopped with too small a step at 13 us on a copy without the start-up path at tt. The 100 us ramp passes through a fast transition where the block turns on (near 57 us at ss_cold_low and 35 us at ff_cold_high). With the default tolerances ngspice stopped there with too small a step on the schematic or the extracted netlist, depending on the step size, and with trtol = 1 it still stopped at ff_cold_high on the extracted netlist. The deck therefore tightens reltol to 1e-4.
 
-The signoff run of 2026-12-20 gave the following. In every window the common mode and the bias nets stayed within 10 nV of the operating point.
+The bias nets are labelled in the top cell of the layout, because signoff probes only labelled nets under a layout fault.
 
-| Corner | idd_op_ma | Case 1 settling (us) | Case 2 settling (us) | Case 3 settling (us) | started |
-| --- | --- | --- | --- | --- | --- |
-| tt | 2.725 | 0 | 0 | 0.346 | 1 |
-| ss_cold_low | 2.559 | 0 | 0 | 0.396 | 1 |
-| ss_hot_low | 2.672 | 0.006 | 0 | 0.429 | 1 |
-| ff_cold_high | 2.803 | 0 | 0 | 0.321 | 1 |
-| ff_hot_high | 2.885 | 0 | 0 | 0.407 | 1 |
-
-The ramps end with the block already at its operating point, and the late reference sets the settling time. On a copy of the netlist without the pull-downs Msu1 and Msu2, the same deck (run through casmire/bench.tcl on 2026-12-20) gave started = 0 at ss_cold_low, where the outputs stayed 636 to 689 mV below the operating point in all three cases, the bias nets up to 326 mV away, and each case drew 0.246 mA in its window (read with lines added to the deck for that run). The copy started by leakage at the other four corners, with case 3 settling in 3.3 us at tt, 1.0 us at ss_hot_low, 11.8 us at ff_cold_high and 0.35 us at ff_hot_high. tests/benches.test runs both netlists at ss_cold_low.
+On a copy of the netlist without the pull-downs Msu1 and Msu2, the former deck (run through casmire/bench.tcl on 2026-12-20) gave started = 0 at ss_cold_low, where the outputs stayed 636 to 689 mV below the operating point in all three cases, the bias nets up to 326 mV away, and each case drew 0.246 mA in its window. The copy started by leakage at the other four corners. tests/benches.test runs the command bench on both netlists at ss_cold_low, and on a stand-in cell that tests the limits of each window.
 
 ### Hand calculations
 
@@ -193,16 +275,16 @@ The Zin calculation takes Gm = 34.43 mS from the gm bench, the loop gain of 60.9
 
 ### Planted fault quarter_input_pair
 
-tests/faults/quarter_input_pair.patch divides the width and the finger count of M1a, M1b, M2a and M2b by four in design/tia/sizing.tcl and design/tia/tia_pair.sch. Its build is `make netlists layout`, which remakes both netlists and the tia_pair layout from those files and does not reach the sizing rule, so the patched sizes stay in the copy. The entry names fails = "spec:zin_100k", and signoff runs that row alone on the patched copy. While the layout is missing, the fault is caught on the item zin_100k/schematic, which passes on the clean design.
+tests/faults/quarter_input_pair.patch divides the width and the finger count of M1a, M1b, M2a and M2b by four in design/tia/sizing.tcl and design/tia/tia_pair.sch. Its build is `make netlists layout`, which remakes both netlists and both layouts from those files and does not reach the sizing rule, so the patched sizes stay in the copy. The entry names fails = "spec:zin_100k", and signoff runs that row alone on the extraction of the patched layout.
 
-In the signoff run of 2026-12-20 the fault was caught at ss_hot_low, the one corner where the row is missed:
+In the signoff run of 2026-12-21 the fault was caught at ss_hot_low, the one corner where the row is missed. The schematic figures are those of the run of 2026-12-20, before the TIA was laid out:
 
-| Corner | Predicted by the tool (ohm) | Fault run (ohm) |
-| --- | --- | --- |
-| tt | | 76.9 |
-| ss_cold_low | | 68.9 |
-| ss_hot_low | 107.5 | 104.9 |
-| ff_cold_high | | 60.1 |
-| ff_hot_high | 105.7 | 90.2 |
+| Corner | Predicted by the tool (ohm) | Fault on the schematic (ohm) | Fault on the extracted layout (ohm) |
+| --- | --- | --- | --- |
+| tt | | 76.9 | 80.8 |
+| ss_cold_low | | 68.9 | 74.3 |
+| ss_hot_low | 107.5 | 104.9 | 112.9 |
+| ff_cold_high | | 60.1 | 62.9 |
+| ff_hot_high | 105.7 | 90.2 | 93.9 |
 
-At ss_hot_low the prediction is 2.5 % above the fault run. At ff_hot_high it is 17 % high, about as much as for the clean design (84.2 against 72.7 ohm).
+At ss_hot_low the prediction is 2.5 % above the schematic's fault run. At ff_hot_high it is 17 % high, about as much as for the clean design (84.2 against 72.7 ohm).

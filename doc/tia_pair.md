@@ -35,7 +35,7 @@ Each unit is drawn by the kit's generator with its gates joined, and its source 
 
 The gates reach a Metal3 bus over the upper gate strap (inp) or the lower one (inn). Metal4 columns for inp, inn, taila, tailb and the four drains run at both ends of the array and join the two rows. Every port is labelled on its left column, with vss on the lower side of the ring.
 
-A p+ substrate ring 0.40 um wide, with a contact strip along each side and a 0.30 um Metal1 ring over it, encloses the array at 0.8 um from the devices. Extraction carries no substrate, so LVS cannot see the ring, and layout/check_guard.tcl stands in. It reads the flattened GDS through Magic, checks that the p-diffusion and its Metal1 are closed rings around every gate of the array, at least 0.30 um and 0.16 um wide (a contact with its Activ enclosure, and the Metal1 minimum), with contacts on every side and with vss on the ring's net. The planted fault missing_guard_ring deletes the ring and must make the check report that no guard ring encloses the array.
+A p+ substrate ring 0.40 um wide, with a contact strip along each side and a 0.30 um Metal1 ring over it, encloses the array at 0.8 um from the devices. Extraction carries no substrate, so LVS cannot see the ring, and layout/check_guard.tcl stands in. It reads the flattened GDS through Magic, checks that the p-diffusion and its Metal1 are closed rings around every gate of the array, at least 0.30 um and 0.16 um wide (a contact with its Activ enclosure, and the Metal1 minimum), with contacts on every side and with vss on the ring's net. The planted fault missing_guard_ring deletes the ring, and the check on the flattened tia, where the array is placed, must report that no guard ring encloses it.
 
 ## Figures
 
@@ -50,4 +50,4 @@ The figures below are from `signoff run signoff/tia.toml --only drc,lvs,pex` on 
 | LVS | 8 devices and 9 ports match |
 | Guard ring | 0.40 um p-diffusion, 0.30 um Metal1 on every side, 968 gates enclosed |
 
-The extraction carries capacitance only. The resistance of the tail and drain tracks is not extracted here, and the TIA's own extraction with R and C (see the design review) covers the input routes once the TIA is drawn.
+The extraction of tia_pair alone carries capacitance only. The TIA places the array as its own cell, and its extraction with R and C carries the resistance of the array's tracks and of the routes to it (doc/tia.md, section Layout).
