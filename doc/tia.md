@@ -218,7 +218,7 @@ signoff/tia.toml runs the benches of benches/tia at the five locked corners, eac
 | loop | loop.tcl (command bench) | Tian's probe at the RF and Cf output terminals and at the sink gates | dc_gain_db, pm_deg, ugf_mhz; cm_pm_deg only where the common-mode return ratio is positive at 1 kHz | dc_gain, phase_margin, cm_phase_margin |
 | offset | offset.sp | op with the inputs open, 40 mismatch samples at tt with fixed seeds | vos_mv, the differential output, which equals the input offset | offset_3sigma (stretch) |
 
-Every row is met on the extracted block except cm_phase_margin, which is not measured (above). The run of `signoff run signoff/tia.toml` on 2026-12-21 (before the startup bench's final settings, whose figures come from the CI run named in signoff/pending's history) gave:
+Every row is met on the extracted block except cm_phase_margin, which is not measured (above). The run of `signoff run signoff/tia.toml` on 2026-12-21 gave the figures below. Its startup bench ran with earlier solver settings and stopped at ss_cold_low, and the start-up figures of the final bench are in section Start-up.
 
 | Figure | Limit | tt | ss_cold_low | ss_hot_low | ff_cold_high | ff_hot_high |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -258,6 +258,16 @@ Each case runs to 50 us after the end of its ramp or step. started is 1 only whe
 In one run with three copies of the extracted block, every copy took the small steps of the fast ramp, and the run had reached 57 us after 14.5 minutes. The bench therefore runs the three cases as three ngspice runs at once. With all five corners at once on this 8-core machine (runs of 2026-12-21), four corners took 5.5 to 6.5 minutes, and ss_cold_low, whose 100 us ramp takes the smallest steps, more than 15 minutes. Trapezoidal integration stopped with too small a step at 13 us on a copy without the start-up path at tt. The 100 us ramp passes through a fast transition where the block turns on (near 57 us at ss_cold_low and 35 us at ff_cold_high). With the default tolerances ngspice stopped there with too small a step on the schematic or the extracted netlist, depending on the step size, and with trtol = 1 it still stopped at ff_cold_high on the extracted netlist. The deck therefore tightens reltol to 1e-4.
 
 The bias nets are labelled in the top cell of the layout, because signoff probes only labelled nets under a layout fault.
+
+The final bench on the extracted netlist of the committed layout (benches/tia/startup.tcl with signoff's headers, runs of 2026-12-21) gave the following. In every window the common mode and the bias nets stayed within 0.04 mV of the operating point.
+
+| Corner | idd_op_ma | Case 1 settling (us) | Case 2 settling (us) | Case 3 settling (us) | started |
+| --- | --- | --- | --- | --- | --- |
+| tt | 2.824 | 0 | 0 | 0.394 | 1 |
+| ss_cold_low | 2.662 | 0.028 | 0 | 0.477 | 1 |
+| ss_hot_low | 2.742 | 0.065 | 0 | 0.401 | 1 |
+| ff_cold_high | 2.935 | 0 | 0 | 0.357 | 1 |
+| ff_hot_high | 2.974 | 0 | 0 | 0.415 | 1 |
 
 On a copy of the netlist without the pull-downs Msu1 and Msu2, the former deck (run through casmire/bench.tcl on 2026-12-20) gave started = 0 at ss_cold_low, where the outputs stayed 636 to 689 mV below the operating point in all three cases, the bias nets up to 326 mV away, and each case drew 0.246 mA in its window. The copy started by leakage at the other four corners. tests/benches.test runs the command bench on both netlists at ss_cold_low, and on a stand-in cell that tests the limits of each window.
 
