@@ -267,6 +267,28 @@ proc ::layout::guard_ring {x1 y1 x2 y2 diff_width metal_width {contact 0.16} {ki
         [expr {$right + $half_metal}] [expr {$top + $half_metal}]]
 }
 
+# the first unit of a row that is no dummy, or "" for none; straight tracks
+# and buses need every unit at the height of the first
+proc ::layout::first_unit {placed} {
+    set unit ""
+    foreach info $placed {
+        if {[dict get $info role] eq "dummy"} continue
+        if {$unit eq ""} { set unit $info; continue }
+        set first [dict get $unit diff]
+        set other [dict get $info diff]
+        foreach key {top_strap bottom_strap} {
+            lappend first {*}[lmap index {1 3} {lindex [dict get $unit $key] $index}]
+            lappend other {*}[lmap index {1 3} {lindex [dict get $info $key] $index}]
+        }
+        foreach a $first b $other {
+            if {abs($a - $b) > 0.001} {
+                error "units [dict get $unit name] and [dict get $info name] differ in height"
+            }
+        }
+    }
+    return $unit
+}
+
 # Source and drain tracks that fit over a strip, as source width, drain
 # width, space and the height they take. Narrow fingers shrink the tracks
 # towards the Metal3 minimums (M3.a, M3.e), and a source track then takes two
@@ -359,23 +381,7 @@ proc ::layout::common_centroid {rows nets options} {
     # tracks and buses of each row
     set lines {}
     foreach row_devices $placed {
-        set unit ""
-        foreach info $row_devices {
-            if {[dict get $info role] eq "dummy"} continue
-            if {$unit eq ""} { set unit $info; continue }
-            # straight tracks and buses need every unit at the height of the first
-            set first [dict get $unit diff]
-            set other [dict get $info diff]
-            foreach key {top_strap bottom_strap} {
-                lappend first {*}[lmap index {1 3} {lindex [dict get $unit $key] $index}]
-                lappend other {*}[lmap index {1 3} {lindex [dict get $info $key] $index}]
-            }
-            foreach a $first b $other {
-                if {abs($a - $b) > 0.001} {
-                    error "units [dict get $unit name] and [dict get $info name] differ in height"
-                }
-            }
-        }
+        set unit [first_unit $row_devices]
         if {$unit eq ""} { error "a row holds dummies only" }
         lassign [lindex [dict get $unit strips] 0] sx1 strip_bottom sx2 strip_top
         set room [expr {$strip_top - $strip_bottom - 0.1}]
@@ -650,22 +656,7 @@ proc ::layout::device_row {type units nets options} {
     }
     set end [expr {$x - $gap}]
 
-    set unit ""
-    foreach info $placed {
-        if {[dict get $info role] eq "dummy"} continue
-        if {$unit eq ""} { set unit $info; continue }
-        set first [dict get $unit diff]
-        set other [dict get $info diff]
-        foreach key {top_strap bottom_strap} {
-            lappend first {*}[lmap index {1 3} {lindex [dict get $unit $key] $index}]
-            lappend other {*}[lmap index {1 3} {lindex [dict get $info $key] $index}]
-        }
-        foreach a $first b $other {
-            if {abs($a - $b) > 0.001} {
-                error "units [dict get $unit name] and [dict get $info name] differ in height"
-            }
-        }
-    }
+    set unit [first_unit $placed]
     if {$unit eq ""} { error "row [dict get $options name] holds dummies only" }
 
     # tracks over the diffusion, clear of the gate buses on the straps

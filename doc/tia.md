@@ -150,7 +150,7 @@ layout/tia.tcl draws the top cell tia from design/tia/sizing.tcl through the kit
 | PMOS region | mirror (2 rows), cascode_diode, cascode_p, load and bias in one n-well with an n+ tap ring on vdd, each row over its own n+ tap strip |
 | MIM slabs | C2 as a block of 4 x 2 units, then C3, C4, Cf1, Cf2, Cs1, Cs2 and C1 side by side. Each capacitor is a Metal5 plate under its units and a TopMetal1 plate over them, and each plate has a tab into the gap below its slab, where a Metal5 strip takes it to the channel. |
 
-Every MIM unit has the size that sizing.tcl gives (75 um square for C2, C3, C4, Cf1 and Cf2), and each capacitor has exactly its m units. The kit's Magic generator limits cap_cmim to 30 um and draws larger units as cap_rfcmim, so the units are drawn from the layers (mimcap under a mimcc cut, as the generator draws them) and extract as cap_cmim.
+Every MIM unit has the size that sizing.tcl gives (75 um square for C2, C3, C4, Cf1 and Cf2), and each capacitor has exactly its m units. The kit's Magic generator limits cap_cmim to 30 um (only cap_rfcmim, another device, goes to 75 um), so the units are drawn from the layers (mimcap under a mimcc cut, as the generator draws them) and extract as cap_cmim.
 
 A row is a line of generated units with their gates joined (conn_gates 1), source and drain vias shortened to 90 % of the finger (at L of 0.5 um and more the full-height vias come within 0.11 um of the gate strap's Metal2, which breaks M2.b), and a two-finger dummy at each end tied to the tap strip. Each source and drain net of the row has a Metal3 track over the diffusion, and the room left over widens the source tracks. Each gate net has a Metal3 bus along a gate strap, and a second gate net on the same side lies beyond it, reached by Metal2 risers. The rails vss and vdd enter every row from the channel and from a column on the right side.
 
@@ -178,7 +178,7 @@ Mr sits in the middle of the lower tail row, half a row pitch and half a unit fr
 
 The input pins lie on RF's Metal1 end pads, where the via1 to the rest of the input net lands, so RF joins at the pin. The route from each pin to RF's contact is 0.9 um of the 1.4 um pad, 0.094 ohm at 125 C from the kit's sheet resistance (layout/route.tcl, which takes the sheet and via resistances and temperature coefficients of the kit's process specification). The build prints it and stops when a route is over the budget of 1 ohm, and tests/route.test holds the figure to a hand calculation.
 
-The route from the pin to the gates carries no port current, but its thermal noise adds to the input. An earlier draw of 2026-12-21 reached the array through single via cuts (9 ohm each) and a 0.3 um Metal3 line, 62.6 ohm on inp and 74.2 ohm on inn in the unreduced extraction, and the noise at 10 MHz was 2.98 nV/rtHz at tt and 4.05 nV/rtHz at ss_hot_low, over the limit. The resistors now sit next to the array, every crossing of a wire with a column is a via array, the input and output tracks are 2 um wide, and the Metal5 straps feed the array's columns at both ends. The noise is then 2.62 nV/rtHz at tt and 3.74 nV/rtHz at ss_hot_low (signoff run of 2026-12-21, section Sign-off benches). The figures of the earlier draw come from runs of the noise deck on its extraction, in which the wire resistance of each net was shorted in turn (2026-12-21).
+The route from the pin to the gates carries no port current, but its thermal noise adds to the input. An earlier draw of 2026-12-21 reached the array through single via cuts (9 ohm each) and a 0.3 um Metal3 line, 62.6 ohm on inp and 74.2 ohm on inn in the unreduced extraction, and the noise at 10 MHz was 2.98 nV/rtHz at tt and 4.05 nV/rtHz at ss_hot_low, over the limit. The resistors now sit next to the array, every signal line meets its column through a via array, the input and output tracks are 2 um wide, and the Metal5 straps feed the array's columns at both ends. The noise is then 2.62 nV/rtHz at tt and 3.74 nV/rtHz at ss_hot_low (signoff run of 2026-12-21, section Sign-off benches). The figures of the earlier draw come from runs of the noise deck on its extraction, in which the wire resistance of each net was shorted in turn (2026-12-21).
 
 ### Guard rings
 
