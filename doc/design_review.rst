@@ -691,6 +691,33 @@ its figures are in doc/tia.md.
      - Cf is in the tool's feedback factor, feedback impedance and Zin.
      - The Verilog-A model is not written yet (tia:spec:model_zin).
 
+Findings of the start-up bench on the extracted TIA
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - On the extracted block at ss_cold_low the start-up loop (su, Msu1
+       and Msu2, the mirror diodes, the outputs, Rs and Cs, Msd) oscillated
+       with a period of about 0.43 us while the 100 us supply ramp passed
+       0.48 to 0.60 V. su swung between 0.18 and 0.46 V, and the case alone
+       took 2,144 time points and 20 minutes of one core, near signoff's
+       30 minutes for a run that holds all three cases on its one core.
+       The schematic rang once and settled.
+     - high
+     - Csu, a cap_cmim of 58 um square (about 5 pF) from su to vss, makes
+       su the loop's dominant pole. The same case then takes 440 time
+       points and about 5 minutes.
+     - tia:spec:starts at the five locked corners; the start-up runs of
+       2026-12-21 in doc/tia.md (section Start-up).
+
 Running the probes
 ------------------
 

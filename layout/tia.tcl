@@ -71,9 +71,9 @@ set resistors {
 # capacitors with their top and bottom plates, in two slabs
 set cap_nets {
     C2 {outp outn} C3 {outp vss} C4 {outn vss} Cf1 {outn inp} Cf2 {outp inn}
-    Cs1 {outp vsense} Cs2 {outn vsense} C1 {inp inn}
+    Cs1 {outp vsense} Cs2 {outn vsense} C1 {inp inn} Csu {su vss}
 }
-set slabs {{C2} {C3 C4 Cf1 Cf2 Cs1 Cs2 C1}}
+set slabs {{C2} {C3 C4 Cf1 Cf2 Cs1 Cs2 C1 Csu}}
 
 # channel columns, widest first
 set channel_nets {

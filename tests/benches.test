@@ -263,7 +263,7 @@ test benches-startup-short-run {a transient that ends before the last window fai
     set fid [open [file join $benches startup.sp]]
     set text [read $fid]
     close $fid
-    set short [string map {{tran 2u $&tend uic} {tran 2u 40u uic}} $text]
+    set short [string map {{tran 2u $&tend 0 $&maxstep uic} {tran 2u 40u 0 $&maxstep uic}} $text]
     if {$short eq $text} { error "startup.sp has no tran line to shorten" }
     file mkdir [file join $folder short]
     set deck [file join $folder short short.sp]
@@ -277,6 +277,53 @@ test benches-startup-short-run {a transient that ends before the last window fai
     exec [info nameofexecutable] [file join $benches startup.tcl] -netlist [stand_in short] -header $header \
         -dir [file join $folder short] -deck $deck 2>@1
 } -returnCodes error -match glob -result {startup: case 1: ngspice: Error: the transient stopped at 40 us, before the last window*}
+
+# a copy of startup.sp whose transient stops with too small a step while
+# the step limit is above 1.5 us, or always when always is 1
+proc stopping_deck {name always} {
+    global benches folder
+    set fid [open [file join $benches startup.sp]]
+    set text [read $fid]
+    close $fid
+    set condition [expr {$always ? "maxstep gt 0" : "maxstep gt 1.5e-6"}]
+    set stop "if $condition\n  echo \"doAnalyses: TRAN:  Timestep too small; time = 1e-05, timestep = 1e-18: trouble with node iref\"\n  tran 2u 10u 0 \$&maxstep uic\nelse\n  tran 2u \$&tend 0 \$&maxstep uic\nend"
+    set changed [string map [list {tran 2u $&tend 0 $&maxstep uic} $stop] $text]
+    if {$changed eq $text} { error "startup.sp has no tran line to change" }
+    file mkdir [file join $folder $name]
+    set deck [file join $folder $name $name.sp]
+    set fid [open $deck w]
+    puts -nonewline $fid $changed
+    close $fid
+    return $deck
+}
+
+# the start-up bench with its own deck, as {started cases_run_again}, or the error
+proc startup_with {name deck} {
+    global folder benches typical
+    file mkdir [file join $folder $name]
+    set header [file join $folder $name header.spice]
+    set fid [open $header w]
+    puts $fid [::casmire::bench::header $typical {}]
+    close $fid
+    set output [exec [info nameofexecutable] [file join $benches startup.tcl] -netlist [stand_in $name] -header $header \
+        -dir [file join $folder $name] -deck $deck 2>@1]
+    set figures [::casmire::bench::figures $output]
+    list [format %g [dict get $figures started]] [format %g [dict get $figures cases_run_again]]
+}
+
+test benches-startup-again {every case that stops with too small a step runs once more with steps of 1 us, and its first log is kept} -body {
+    set result [startup_with again [stopping_deck again 0]]
+    set kept [llength [glob -nocomplain [file join $folder again case*/ngspice.log] [file join $folder again case*/again/ngspice.log]]]
+    list $result $kept
+} -result {{1 3} 6}
+
+test benches-startup-again-stops {a case that stops again fails the bench} -body {
+    startup_with stops [stopping_deck stops 1]
+} -returnCodes error -match glob -result {*startup: case 1: ngspice: Error: the transient stopped at 10 us*}
+
+test benches-startup-none-again {a clean run reports no case run again} -body {
+    startup_with clean [file join $benches startup.sp]
+} -result {1 0}
 
 test benches-startup-no-case-line {a deck without the case's .param line fails} -body {
     set deck [file join $folder no_case.sp]

@@ -5,10 +5,15 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set runner [file join $root tests all.tcl]
 set cases [file join $root tests cases runner]
 
-proc run_folder {name} {
+proc run_all {name args} {
     global runner cases
-    set status [catch {exec [info nameofexecutable] $runner [file join $cases $name] 2>@1} output]
+    set status [catch {exec [info nameofexecutable] $runner [file join $cases $name] {*}$args 2>@1} output]
     regsub {\n?child process exited abnormally$} $output {} output
+    return [list $status $output]
+}
+
+proc run_folder {name} {
+    lassign [run_all $name] status output
     return [list $status [lindex [split [string trim $output] \n] end]]
 }
 
@@ -55,5 +60,21 @@ test runner-count-mismatch {a summary whose failed count has no failure lines fa
 test runner-garbled-misses {a misses.txt line without a file name fails the run} -body {
     run_folder garbled_misses
 } -result {1 {1 passed, 1 failed}}
+
+test runner-side-by-side {four files run at once report as they do one at a time} -body {
+    set together [run_all side_by_side 4]
+    list [expr {$together eq [run_all side_by_side 1]}] [lindex $together 0] [lindex [split [lindex $together 1] \n] end]
+} -result {1 1 {2 passed, 2 failed}}
+
+test runner-finish-order {a slow first file that fails is reported first, and the failures of the files that ended before it are kept} -body {
+    lassign [run_all side_by_side 4] status output
+    lmap line [split $output \n] {
+        if {[regexp {^(\S+\.test) } $line -> name]} {
+            set name
+        } elseif {[regexp {^(FAILED|listed miss)} $line]} {
+            set line
+        } else continue
+    }
+} -result {a_slow.test b_miss.test c_crash.test d_pass.test {listed miss: b_miss.test: known-miss} {FAILED a_slow.test: slow-fail} {FAILED c_crash.test: no tcltest summary (the file crashed or exited early)}}
 
 cleanupTests

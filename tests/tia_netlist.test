@@ -92,6 +92,7 @@ set expected {
             XCf2 {{outp inn} cap_cmim}
             XCs1 {{outp vsense} cap_cmim}
             XCs2 {{outn vsense} cap_cmim}
+            XCsu {{su vss} cap_cmim}
             XMpv {{vcm vbp vdd vdd} sg13_lv_pmos}
             XMv {{vcm vcm vr vss} sg13_lv_nmos}
             XRv {{vr vss vss} rppd}
@@ -101,7 +102,7 @@ set expected {
             xpair XM3a XM3b XMcb1 XM4b XM4a XMcb2 XMc1 XMn1 XMk1 XMc2 XMn2 XMk2
             XMr XMta XMtb XMq1 XMq2 XMb1 XMpd XMb2 XMps XMbn XMlm XMd XMla XMa XMb
             XMct XMlb XRs1 XRs2 XMpu XMsd XMsu1 XMsu2 XRF1 XRF2
-            XC1 XC2 XC3 XC4 XCs1 XCs2 XCf1 XCf2 XMpv XMv XRv
+            XC1 XC2 XC3 XC4 XCs1 XCs2 XCf1 XCf2 XMpv XMv XRv XCsu
         }
     }
     tia_pair {

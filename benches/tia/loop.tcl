@@ -305,7 +305,9 @@ proc ::casmire::loop::DeckFor {control header copy} {
 
 # the four injections are plots ac1 to ac4
 proc ::casmire::loop::deck {header copy control} {
-    set sweep "ac dec 50 100 10g"
+    # 15 a decade finds the crossing within 0.5 % and the margin within 0.2 deg
+    # of 50 a decade, and 2 GHz leaves room past a common-mode crossing at 1 GHz
+    set sweep "ac dec 15 1k 2g"
     set lines [list "tia loop gain, Tian's probe"]
     lappend lines {*}[stimulus $header $copy] {} .control {set num_threads=1} {}
 

@@ -1,12 +1,14 @@
 tia start-up after a supply ramp or a late reference, one case a run
 * The case is set by benches/tia/startup.tcl: the supply ramps from 0 in
 * ramp, the reference current arrives at delay, the outputs are held at 0 V
-* until then when held is 1, and the run ends 50 us after settled, the end of
-* the ramp or step. Each source gives the operating point its settled value
-* (dc), so the op is the case's own reference.
-.param ramp=1u delay=1n held=0 settled=1u
+* until then when held is 1, the run ends 50 us after settled, the end of
+* the ramp or step, and no step is longer than maxstep. Each source gives the
+* operating point its settled value (dc), so the op is the case's own
+* reference.
+.param ramp=1u delay=1n held=0 settled=1u maxstep=2u
 .csparam settled={settled}
 .csparam tend={settled + 50u}
+.csparam maxstep={maxstep}
 
 vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 iref vdd iref dc {20u*iref_scale} pwl(0 {held > 0.5 ? 0 : 20u*iref_scale} {delay} {held > 0.5 ? 0 : 20u*iref_scale} {delay + 0.1u} {20u*iref_scale})
@@ -42,8 +44,8 @@ let vr_op = v(xdut.vr)
 let vcmfb_op = v(xdut.vcmfb)
 print idd_op_ma
 
-* steps of 2 us at most, refined by ngspice at the ramps and steps
-tran 2u $&tend uic
+* steps of at most maxstep, refined by ngspice at the ramps and steps
+tran 2u $&tend 0 $&maxstep uic
 
 * ngspice 45 reads max() as a function of two numbers, so the largest element of a vector is vecmax()
 define larger(first, second) (first + second + abs(first - second)) / 2

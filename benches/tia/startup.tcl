@@ -6,12 +6,19 @@ source [file join $root casmire bench.tcl]
 namespace eval ::casmire::startup {
     variable deck [file join $::root benches tia startup.sp]
 
-    # supply ramp, reference delay, outputs held until then, end of the ramp or step
+    # supply ramp, reference delay, outputs held until then, end of the ramp
+    # or step, longest step
     variable cases {
-        1 {ramp 1u delay 1n held 0 settled 1u}
-        2 {ramp 100u delay 1n held 0 settled 100u}
-        3 {ramp 1n delay 10u held 1 settled 10.1u}
+        1 {ramp 1u delay 1n held 0 settled 1u maxstep 2u}
+        2 {ramp 100u delay 1n held 0 settled 100u maxstep 2u}
+        3 {ramp 1n delay 10u held 1 settled 10.1u maxstep 2u}
     }
+
+    # A transient on the extracted block can stop with too small a step near
+    # the block's turn-on, naming node iref, and whether it does changes with
+    # the order of the netlist's cards. Such a case runs once more with steps
+    # of at most this, and a second stop fails the bench.
+    variable retry_step 1u
 }
 
 # the deck of one case, with the corner's header and the netlist included
@@ -29,33 +36,33 @@ proc ::casmire::startup::text {deck header netlist values} {
     return [join [linsert $lines 1 ".include [file normalize $header]" ".include [file normalize $netlist]"] \n]
 }
 
-# the three cases run at once, each in its own folder and with one thread
+# one run of a case in its own folder, as {status output log}
+proc ::casmire::startup::attempt {deck header netlist here values} {
+    file mkdir $here
+    set fid [open [file join $here startup.sp] w]
+    puts $fid [text $deck $header $netlist $values]
+    close $fid
+    return [list {*}[::casmire::bench::ngspice $here startup.sp] [file join $here ngspice.log]]
+}
+
+# The cases run one after another, each with one thread, because signoff
+# gives a command bench one core; the result of each case is {status output
+# log again}, again being 1 for a case that stopped with too small a step
+# and ran once more.
 proc ::casmire::startup::simulate {deck header netlist folder} {
-    global env
     variable cases
-    set pipes [dict create]
+    variable retry_step
+    set outputs [dict create]
     dict for {case values} $cases {
         set here [file join $folder case$case]
-        file mkdir $here
-        set fid [open [file join $here startup.sp] w]
-        puts $fid [text $deck $header $netlist $values]
-        close $fid
-        if {![info exists env(SPICE_USERINIT_DIR)]} {
-            file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] [file join $here .spiceinit]
+        set result [attempt $deck $header $netlist $here $values]
+        set again 0
+        if {[string match "*Timestep too small*" [lindex $result 1]]} {
+            dict set values maxstep $retry_step
+            set result [attempt $deck $header $netlist [file join $here again] $values]
+            set again 1
         }
-        set start [pwd]
-        cd $here
-        dict set pipes $case [open "|env PDK=ihp-sg13g2 ngspice -b startup.sp 2>@1" r]
-        cd $start
-    }
-    set outputs [dict create]
-    dict for {case pipe} $pipes {
-        set output [read $pipe]
-        set status [catch {close $pipe}]
-        set fid [open [file join $folder case$case ngspice.log] w]
-        puts $fid $output
-        close $fid
-        dict set outputs $case [list $status $output]
+        dict set outputs $case [list {*}$result $again]
     }
     return $outputs
 }
@@ -67,9 +74,10 @@ proc ::casmire::startup::run {deck header netlist folder} {
     set started 1
     set settle 0.0
     set least ""
+    set again 0
     dict for {case result} [simulate $deck $header $netlist $folder] {
-        lassign $result status output
-        set log [file join $folder case$case ngspice.log]
+        lassign $result status output log once_more
+        incr again $once_more
         if {$status} { error "ngspice failed in case $case: see $log" }
         if {[catch {::casmire::bench::figures $output} printed]} { error "case $case: $printed (see $log)" }
         foreach name {idd_op_ma cm_mv bias_mv settle_us} {
@@ -88,6 +96,7 @@ proc ::casmire::startup::run {deck header netlist folder} {
     if {!($least > 1.0)} { set started 0 }
     dict set figures idd_op_ma $least
     dict set figures settle_us $settle
+    dict set figures cases_run_again $again
     dict set figures started $started
     return $figures
 }

@@ -42,6 +42,9 @@ set saturation_exceptions {Mcb1 Mcb2}
 set diodes {Mr Mq2 Mpd Mbn Mv Md Mla Mlb}
 
 # devices that the tool does not size
+# Csu keeps the start-up node su the dominant pole of the start-up loop,
+# which without it oscillated near 2.3 MHz on the extracted block at
+# ss_cold_low while the supply rose.
 set fixed {
     Mr   {cell tia type sg13_lv_nmos w 15 l 2 ng 3 m 1}
     Mb1  {cell tia type sg13_lv_nmos w 15 l 2 ng 3 m 1}
@@ -74,6 +77,7 @@ set fixed {
     C4   {cell tia type cap_cmim w 75 l 75 m 2}
     Cs1  {cell tia type cap_cmim w 15 l 15 m 1}
     Cs2  {cell tia type cap_cmim w 15 l 15 m 1}
+    Csu  {cell tia type cap_cmim w 58 l 58 m 1}
 }
 
 # the rppd under the VCM replica (width and bends in um), and the replica's

@@ -10,6 +10,7 @@ set sizes {
     Cf2 {cell tia type cap_cmim w 75 l 75 m 1}
     Cs1 {cell tia type cap_cmim w 15 l 15 m 1}
     Cs2 {cell tia type cap_cmim w 15 l 15 m 1}
+    Csu {cell tia type cap_cmim w 58 l 58 m 1}
     M1a {cell tia_pair type sg13_lv_nmos w 1600 l 0.26 ng 320 m 1}
     M1b {cell tia_pair type sg13_lv_nmos w 800 l 0.26 ng 160 m 1}
     M2a {cell tia_pair type sg13_lv_nmos w 1600 l 0.26 ng 320 m 1}

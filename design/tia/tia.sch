@@ -213,6 +213,8 @@ N 950 480 950 520 {lab=outn}
 N 950 580 950 620 {lab=inp}
 N 1100 480 1100 520 {lab=outp}
 N 1100 580 1100 620 {lab=inn}
+N 1250 480 1250 520 {lab=su}
+N 1250 580 1250 620 {lab=vss}
 C {tia/tia_pair.sym} -1100 -700 0 0 {name=xpair}
 C {lab_pin.sym} -1260 -720 0 0 {name=p1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -1260 -680 0 0 {name=p2 sig_type=std_logic lab=inn}
@@ -739,3 +741,12 @@ m=1
 }
 C {lab_pin.sym} 1280 170 3 1 {name=p309 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1280 230 1 1 {name=p310 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1250 550 0 0 {name=Csu
+model=cap_cmim
+w=58u
+l=58u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1250 480 3 1 {name=p311 sig_type=std_logic lab=su}
+C {lab_pin.sym} 1250 620 1 1 {name=p312 sig_type=std_logic lab=vss}

@@ -1,0 +1,2 @@
+puts "no tcltest here"
+exit 0

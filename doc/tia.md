@@ -24,7 +24,7 @@ The TIA is the baseband transimpedance amplifier of the four-path notch filter: 
 | VCM and vbnc | Mpv, Mv, Mps, Mbn, Rv | Copies of iref from Mpv and Mps feed the replica input half Mv (VCM) and the replica NMOS cascode Mbn (vbnc), both standing on Rv (node vr) |
 | PMOS cascode bias | Mb1, Mq1, Mq2, Mb2, Mpd | vbpc from the diode Mq2 over the triode level shift Mq1; vbp from the diode Mpd |
 | Common-mode feedback | Rs1, Rs2, Cs1, Cs2, Ma, Mb, Mct, Mla, Mlb, Mlm, Md | Outputs sensed through two rppd of about 100 kohm with Cs across each, compared with VCM, the difference mirrored into the diode Md that drives the sinks |
-| Start-up | Msd, Mpu, Msu1, Msu2 | While the sensed common mode is low, Msu1 and Msu2 draw current from the mirror diodes |
+| Start-up | Msd, Mpu, Msu1, Msu2, Csu | While the sensed common mode is low, Msu1 and Msu2 draw current from the mirror diodes. Csu (58 um square, about 5 pF) from su to vss is the start-up loop's dominant pole. |
 | Feedback network | RF1, RF2, Cf1, Cf2, C1, C2, C3, C4 | RF 1.33 kohm (typical), Cf one 75 um unit a side, C2 eight 75 um units floating, C3 and C4 two units each to vss for the common-mode loop |
 
 The tails sit near the drop across Rv at every corner. VCM is that drop plus the VGS of Mv, which runs at 1.5 times the mirrored half's current density, and the input common mode equals the output common mode through RF. The tail's VDS therefore no longer follows VDD, and it stays near the reference diode's own VDS. vbnc is Mbn's VGS above the same node, so the sinks' VDS follows VCM. The direct halves are twice as wide as the mirrored halves and carry twice their current, which raises Gm for the same supply current, because only the mirrored halves set the current that the PMOS side draws.
@@ -42,6 +42,7 @@ The tails sit near the drop across Rv at every corner. VCM is that drop plus the
 | Mirrors at L = 1 um, cascodes at L = 0.5 um, tails at L = 2 um | Zin and gain must hold with the NMOS gds in place of every PMOS gds as well |
 | C3 and C4 of two units, Cs of 15 um square, the loop's tail at 160 uA | Common-mode phase margin (the loop's diode Md is sized from the loop's tail) |
 | No fixed part in the sinks | Fixed sinks fed from iref left a state with the outputs low and the tails in triode at ss_cold_low and ss_hot_low, which the start-up path did not leave (edited netlists, 2026-12-20) |
+| Csu from the start-up node su to vss | On the extracted block at ss_cold_low the start-up loop oscillated near 2.3 MHz while the 100 us supply ramp passed 0.48 to 0.60 V (section Start-up) |
 
 ## Sizing
 
@@ -140,7 +141,7 @@ The fault swapped_table_columns of signoff/tia.toml remakes the tt NMOS table wi
 
 ## Layout
 
-layout/tia.tcl draws the top cell tia from design/tia/sizing.tcl through the kit's Magic generators, so a new sizing gives a new layout without a hand edit (`make layout`). The cell is 577.0 um x 507.7 um. Every net has a vertical Metal4 column in a channel on the left side, and every row reaches its nets over Metal3 lines that run from the channel to the row's far end. From the bottom up the cell holds:
+layout/tia.tcl draws the top cell tia from design/tia/sizing.tcl through the kit's Magic generators, so a new sizing gives a new layout without a hand edit (`make layout`). The cell is 638.0 um x 513.7 um (`make layout` of 2026-12-21, with Csu). Csu widened the lower MIM slab and with it the cell, which was 577.0 um x 507.7 um without it. Every net has a vertical Metal4 column in a channel on the left side, and every row reaches its nets over Metal3 lines that run from the channel to the row's far end. From the bottom up the cell holds:
 
 | Region | Content |
 | --- | --- |
@@ -148,7 +149,7 @@ layout/tia.tcl draws the top cell tia from design/tia/sizing.tcl through the kit
 | Resistors | RF1, RF2, Rs1, Rs2 and Rv (rppd, `bar 0`). The input pins lie on the Metal1 pads at RF's input ends. Each bent resistor of the schematic (Rs1 and Rs2, b = 3) is drawn as b + 1 straight pieces in series, each a share of the model's effective length. |
 | NMOS rows | tail (2 rows), bias_n, sink, cascode_n, cmfb and start, each over its own p+ tap strip on vss |
 | PMOS region | mirror (2 rows), cascode_diode, cascode_p, load and bias in one n-well with an n+ tap ring on vdd, each row over its own n+ tap strip |
-| MIM slabs | C2 as a block of 4 x 2 units, then C3, C4, Cf1, Cf2, Cs1, Cs2 and C1 side by side. Each capacitor is a Metal5 plate under its units and a TopMetal1 plate over them, and each plate has a tab into the gap below its slab, where a Metal5 strip takes it to the channel. |
+| MIM slabs | C2 as a block of 4 x 2 units, then C3, C4, Cf1, Cf2, Cs1, Cs2, C1 and Csu side by side. Each capacitor is a Metal5 plate under its units and a TopMetal1 plate over them, and each plate has a tab into the gap below its slab, where a Metal5 strip takes it to the channel. |
 
 Every MIM unit has the size that sizing.tcl gives (75 um square for C2, C3, C4, Cf1 and Cf2), and each capacitor has exactly its m units. The kit's Magic generator limits cap_cmim to 30 um (only cap_rfcmim, another device, goes to 75 um), so the units are drawn from the layers (mimcap under a mimcc cut, as the generator draws them) and extract as cap_cmim.
 
@@ -195,37 +196,38 @@ Magic writes rppd without the EXTBlock layer, and layout/extblock.py (KLayout) a
 | DRC with the kit's KLayout deck | no violation |
 | LVS | every device and the seven ports match |
 | Extraction | R and C (parasitics = "rc"), about 2,700 transistors and 67,000 resistors |
-| Area (tia.area_um2) | 292,949 um2 (577.0 um x 507.7 um) |
-| MIM | 79,236 um2 in 17 units, of which C2's plate is 46,451 um2 (15.9 % of the cell) |
+| Area (tia.area_um2) | 327,747 um2 (638.0 um x 513.7 um) |
+| MIM | 82,600 um2 in 18 units, of which C2's plate is 46,451 um2 (14.2 % of the cell) |
 | Faults | quarter_input_pair (spec:zin_100k), missing_guard_ring (geometry check), shorted_cascode_bias (lvs) and swapped_table_columns (prediction proof) are caught |
 
 The stretch row area (20,000 um2) is out of reach, as Casmire architecture (section Budgets) states for this Co: C2 alone is more than twice the row.
 
 ## Sign-off benches
 
-signoff/tia.toml runs the benches of benches/tia at the five locked corners, each feeding the block from {vdd} and iref from a current source of 20 uA times iref_scale. signoff simulates the netlist that it extracts from the layout with wire resistance and capacitance (parasitics = "rc"): about 2,700 transistors, one for each finger, and about 67,000 resistors. Three choices keep that netlist inside the time of a CI run:
+signoff/tia.toml runs the benches of benches/tia at the five locked corners, each feeding the block from {vdd} and iref from a current source of 20 uA times iref_scale. signoff simulates the netlist that it extracts from the layout with wire resistance and capacitance (parasitics = "rc"): about 2,700 transistors, one for each finger, and about 67,000 resistors. signoff runs one simulation on each core it may use, so the cost of the benches is counted in core time. Four choices keep that netlist inside the time of a CI run:
 
 - Every bench sets a starting value (.nodeset) for each bias net, between its tt and ss_cold_low values. From the outputs alone the operating point took 400 to 900 Newton iterations on the extracted netlist (about 100 s), and with the starting values it takes about 10.
-- signoff/tia.toml selects ngspice's KLU solver for every simulation. The noise bench returns to the sparse solver, because ngspice aborts .noise under KLU.
+- signoff/tia.toml selects ngspice's KLU solver for every simulation. The noise bench returns to the sparse solver, because ngspice 45 refuses .noise under KLU ("Noise simulation is not (yet) supported with 'option KLU'"). Switching to the sparse solver inside the control block after a KLU op does not help, because the noise analysis solves its own operating point. The cost is the sparse solver's first ordering of the extracted matrix: 164 s of the 213 s of analysis at tt (ngspice's rusage, 2026-12-21), against 0.6 s for KLU. A smaller pivot threshold (pivrel = 1e-6) left the ordering as slow, so each noise run takes about 3.5 minutes.
 - The zin bench evaluates three frequencies (100 kHz, 10.05 MHz and 20 MHz) instead of a sweep, and the startup bench runs each case as its own simulation (below).
+- The loop bench sweeps 1 kHz to 2 GHz at 15 points a decade (95 points for each of its four injections, against 401 at 50 points a decade from 100 Hz to 10 GHz). Below 1 kHz no figure is read, and above 2 GHz the differential loop gain of the extraction rises again towards -9 dB at 10 GHz, where the wider sweep could find a false last crossing. Against the wider sweep the gain at 1 kHz is the same to every printed digit, the phase margin moves by 0.019 deg at most and the crossing by 0.36 % at most at the five corners on the extraction, and the readings of the withheld common-mode loop by 0.104 deg and 0.36 % (runs of benches/tia/loop.tcl on signoff's extraction and on the schematic, 2026-12-21). At 10 points a decade the common-mode crossing moved by 0.85 to 0.95 % and its phase by 0.28 to 0.34 deg. A corner takes about 175 s instead of about 520 s.
 
 | Bench | Deck | Stimulus | Prints | Row |
 | --- | --- | --- | --- | --- |
 | zin | zin.sp | AC current source between inp and inn, DC open | zin_100k_ohm, zin_20m_ohm, zin_ratio_db | zin_100k, zin_ratio |
 | noise | noise.sp | .noise of v(inp,inn) with the same current source as input, at 10 MHz | vn_10m_nv (open-circuit voltage at the port) | noise_10m |
 | supply | supply.sp | op | idd_ma (vdd current, which includes iref because its source hangs from vdd) | supply_current |
-| startup | startup.tcl (command bench) running startup.sp once for each case | three start-up cases, below | started, settle_us, idd_op_ma and the per-case figures | starts |
+| startup | startup.tcl (command bench) running startup.sp once for each case | three start-up cases, below | started, settle_us, idd_op_ma, cases_run_again and the per-case figures | starts |
 | loop | loop.tcl (command bench) | Tian's probe at the RF and Cf output terminals and at the sink gates | dc_gain_db, pm_deg, ugf_mhz; cm_pm_deg only where the common-mode return ratio is positive at 1 kHz | dc_gain, phase_margin, cm_phase_margin |
 | offset | offset.sp | op with the inputs open, 40 mismatch samples at tt with fixed seeds | vos_mv, the differential output, which equals the input offset | offset_3sigma (stretch) |
 
-Every row is met on the extracted block except cm_phase_margin, which is not measured (above). The run of `signoff run signoff/tia.toml` on 2026-12-21 gave the figures below. Its startup bench ran with earlier solver settings and stopped at ss_cold_low, and the start-up figures of the final bench are in section Start-up.
+Every row is met on the extracted block except cm_phase_margin, which is not measured (above). The run of `signoff run signoff/tia.toml` on 2026-12-21 on the layout with Csu gave the figures below, which equal those of the run on the layout without it (577.0 um x 507.7 um) to the digits shown, except the phase margin at ss_cold_low and ff_hot_high (63.8 and 56.4 deg before). Its startup bench stopped with too small a step in case 2 at ss_cold_low, the stop that made the bench run such a case again (section Start-up), and the start-up figures are in that section.
 
 | Figure | Limit | tt | ss_cold_low | ss_hot_low | ff_cold_high | ff_hot_high |
 | --- | --- | --- | --- | --- | --- | --- |
 | zin_100k_ohm | 100 max | 65.9 | 59.4 | 95.8 | 49.5 | 77.3 |
 | zin_ratio_db | 20 min | 22.9 | 22.8 | 20.3 | 23.9 | 22.8 |
 | dc_gain_db | 45 min | 59.2 | 55.9 | 51.2 | 62.2 | 57.9 |
-| pm_deg | 55 min | 60.5 | 63.8 | 63.3 | 57.7 | 56.4 |
+| pm_deg | 55 min | 60.5 | 63.7 | 63.3 | 57.7 | 56.3 |
 | vn_10m_nv | 4 max | 2.62 | 2.11 | 3.74 | 1.88 | 3.36 |
 | idd_ma | 3 max | 2.824 | 2.662 | 2.742 | 2.935 | 2.974 |
 
@@ -236,16 +238,16 @@ Against the schematic (section Simulated figures) the binding corners moved as f
 | zin_100k | ss_hot_low | 85.4 ohm | 95.8 ohm |
 | zin_ratio | ss_hot_low | 22.0 dB | 20.3 dB |
 | dc_gain | ss_hot_low | 56.4 dB | 51.2 dB |
-| phase_margin | ff_hot_high | 59.8 deg | 56.4 deg |
+| phase_margin | ff_hot_high | 59.8 deg | 56.3 deg |
 | noise_10m | ss_hot_low | 3.43 nV/rtHz | 3.74 nV/rtHz |
 | supply_current | ff_hot_high | 2.885 mA | 2.974 mA |
-| offset_3sigma (stretch) | tt | -2.06 to +1.99 mV | +1.00 to +2.66 mV |
+| offset_3sigma (stretch) | tt | -2.06 to +1.99 mV | +1.06 to +2.51 mV |
 
-The noise study of this layout (section Layout) split the extra noise by cause: the route from the pins to the gates, and the wire resistance of x1, x2, p1, p2 and the tails, which lowers the loop gain at 10 MHz and so raises Zin there. The lower DC gain, the higher supply current and the offset of +1.83 mV (mean of the 40 samples, sigma 0.28 mV) were not traced to a cause. The sigma is less than half the schematic's 0.68 mV, because the extracted netlist gives each finger its own mismatch. tests/offset.test holds the offset bench against a known input offset without mismatch: 2 mV in series with one input moves vos_mv by 1.998 mV, with the sign of the side it is on.
+The noise study of this layout (section Layout) split the extra noise by cause: the route from the pins to the gates, and the wire resistance of x1, x2, p1, p2 and the tails, which lowers the loop gain at 10 MHz and so raises Zin there. The lower DC gain, the higher supply current and the offset of +1.78 mV (mean of the 40 samples, sigma 0.24 mV) were not traced to a cause. The sigma is about a third of the schematic's 0.68 mV, because the extracted netlist gives each finger its own mismatch. tests/offset.test holds the offset bench against a known input offset without mismatch: 2 mV in series with one input moves vos_mv by 1.998 mV, with the sign of the side it is on.
 
 ### Start-up
 
-benches/tia/startup.tcl is a command bench. For each of three cases it writes startup.sp with the case's parameters into its own folder, includes signoff's header and netlist, and runs ngspice once. In each run the sources give the operating point their settled values (ngspice's dc value of a pwl source), so the op is the case's own reference, and the transient then starts from zero (uic) with Gear integration and steps of at most 2 us.
+benches/tia/startup.tcl is a command bench. For each of three cases it writes startup.sp with the case's parameters into its own folder, includes signoff's header and netlist, and runs ngspice once. signoff gives a command bench one core, so the three runs follow one another. In each run the sources give the operating point their settled values (ngspice's dc value of a pwl source), so the op is the case's own reference, and the transient then starts from zero (uic) with Gear integration and steps of at most 2 us.
 
 | Case | Supply | Reference current | Window (last 10 us) |
 | --- | --- | --- | --- |
@@ -255,19 +257,23 @@ benches/tia/startup.tcl is a command bench. For each of three cases it writes st
 
 Each case runs to 50 us after the end of its ramp or step. started is 1 only when, in every case's window, the output common mode stays within 20 mV of the case's operating point and each of the seven bias nets (iref, vbp, vbpc, vbnc, vcm, vr and vcmfb) within 10 mV of its own, and every operating point draws more than 1 mA. Every net that a mirror or a loop sets is compared, not only vcm, vbpc and vbnc: in the copy held off at ss_cold_low described below, those three stayed within 12 uV of the operating point in case 1, and of the bias nets only vcmfb moved, by 320 mV. With the core off only the bias branches draw current: 0.246 mA in a copy held off at ss_cold_low, and 0.34 to 0.37 mA as the operating point's supply less its core at the five corners. The live operating point draws 2.56 to 2.97 mA, so 1 mA lies a factor of about 2.5 from both. settle_us is the largest of the three settling times, each counted from the end of the ramp or step to the last time any compared net was out of its band. A transient that stops before its end prints an error line, so the run fails.
 
-In one run with three copies of the extracted block, every copy took the small steps of the fast ramp, and the run had reached 57 us after 14.5 minutes. The bench therefore runs the three cases as three ngspice runs at once. With all five corners at once on this 8-core machine (runs of 2026-12-21), four corners took 5.5 to 6.5 minutes, and ss_cold_low, whose 100 us ramp takes the smallest steps, more than 15 minutes. Trapezoidal integration stopped with too small a step at 13 us on a copy without the start-up path at tt. The 100 us ramp passes through a fast transition where the block turns on (near 57 us at ss_cold_low and 35 us at ff_cold_high). With the default tolerances ngspice stopped there with too small a step on the schematic or the extracted netlist, depending on the step size, and with trtol = 1 it still stopped at ff_cold_high on the extracted netlist. The deck therefore tightens reltol to 1e-4.
+In one run with three copies of the extracted block, every copy took the small steps of the fast ramp, and the run had reached 57 us after 14.5 minutes, so each case is its own run. On the extracted netlist every Newton iteration costs about 0.19 s of one core (0.14 s for KLU's factorisation of about 1.1 million entries and 0.05 s for the device models, from ngspice's rusage at tt, case 2), so the time of the bench is its count of time points.
+
+Before Csu was added, case 2 at ss_cold_low took 2,144 time points, 6,736 iterations and 20 minutes of one core. About 1,000 of its points fell between 44 and 56 us, where the supply rose from 0.48 to 0.60 V and the start-up loop oscillated with a period of about 0.43 us: su swung between 0.18 and 0.46 V and the outputs between 0.27 and 0.33 V. The loop runs from su through Msu1 and Msu2 to the mirror diodes, through the folding nodes to the outputs, through Rs and Cs to vsense, and back through Msd to su, and su was its fastest node. On the schematic the same loop rang once near 37 us and settled. Csu makes su the loop's dominant pole. su now rises with the charge that Mpu gives it, the core is kicked once near 46 us, and case 2 at ss_cold_low takes 440 time points and 1,568 iterations, about 5 minutes (runs on signoff's extraction with the corner's header, 2026-12-21, before and after Csu). A capacitor from su to vdd instead stopped with too small a step at 54.7 us.
+
+Trapezoidal integration stopped with too small a step at 13 us on a copy without the start-up path at tt, so Gear is used. The deck keeps reltol at 1e-4. With the default reltol, or without uic, ngspice still stopped with too small a step in runs of 2026-12-21 (on the extracted block at ss_cold_low at 35.3 us with both changes, and on the schematic under the sparse solver at ss_cold_low at 56.6 us without uic), each time naming node iref and cutting the step to about 1e-18 s after an ordinary one. Those runs passed or failed with small changes of unrelated tolerances, of the step limit or of the pivot threshold, which points to a badly conditioned solve rather than a fast event. In the three stops on the schematic whose waveforms were written out, the tails Mta and Mtb sat with their drains within 5 mV of vss and the input pair still off. The cause was not traced further. On the extracted block the stop also depends on the order of the netlist's cards, which changes from one extraction to the next: in signoff's run of 2026-12-21 on the layout with Csu, case 2 at ss_cold_low stopped at 55.2 us, while the same case on an earlier extraction of the same layout ran through. The bench therefore runs a case that stops with too small a step once more with steps of at most 1 us, keeps both logs (caseN/ngspice.log and caseN/again/ngspice.log), prints cases_run_again, and fails when the second run stops too. On that extraction the second run of case 2 took 285 s and settled (settle_us = 0). uic stays as well: without it the transient's own operating point at zero supply took about 440 Newton iterations with the bench's starting values (tt, case 2), more than the start from zero saves.
 
 The bias nets are labelled in the top cell of the layout, because signoff probes only labelled nets under a layout fault.
 
-The final bench on the extracted netlist of the committed layout (benches/tia/startup.tcl with signoff's headers, runs of 2026-12-21) gave the following. In every window the common mode and the bias nets stayed within 0.04 mV of the operating point.
+The bench on the extracted netlist of the layout with Csu (benches/tia/startup.tcl with signoff's headers, runs of 2026-12-21, the five corners side by side on this 8-core machine with other work running) gave the following. In every window the common mode and the bias nets stayed within 0.04 mV of the operating point. With Csu every case settles later than before, because su must first charge (at most 2.2 us against 0.48 us before), and no row bears on the settling time.
 
-| Corner | idd_op_ma | Case 1 settling (us) | Case 2 settling (us) | Case 3 settling (us) | started |
-| --- | --- | --- | --- | --- | --- |
-| tt | 2.824 | 0 | 0 | 0.394 | 1 |
-| ss_cold_low | 2.662 | 0.028 | 0 | 0.477 | 1 |
-| ss_hot_low | 2.742 | 0.065 | 0 | 0.401 | 1 |
-| ff_cold_high | 2.935 | 0 | 0 | 0.357 | 1 |
-| ff_hot_high | 2.974 | 0 | 0 | 0.415 | 1 |
+| Corner | idd_op_ma | Case 1 settling (us) | Case 2 settling (us) | Case 3 settling (us) | started | Core time of the three cases (s) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 2.824 | 0.722 | 0 | 1.501 | 1 | 607 |
+| ss_cold_low | 2.662 | 1.522 | 0 | 2.172 | 1 | 835 |
+| ss_hot_low | 2.742 | 0.323 | 0 | 1.106 | 1 | 511 |
+| ff_cold_high | 2.935 | 0.455 | 0 | 1.212 | 1 | 692 |
+| ff_hot_high | 2.974 | 0.000 | 0 | 0.378 | 1 | 428 |
 
 On a copy of the netlist without the pull-downs Msu1 and Msu2, the former deck (run through casmire/bench.tcl on 2026-12-20) gave started = 0 at ss_cold_low, where the outputs stayed 636 to 689 mV below the operating point in all three cases, the bias nets up to 326 mV away, and each case drew 0.246 mA in its window. The copy started by leakage at the other four corners. tests/benches.test runs the command bench on both netlists at ss_cold_low, and on a stand-in cell that tests the limits of each window.
 
