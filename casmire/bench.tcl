@@ -84,10 +84,32 @@ proc ::casmire::bench::run {deck corner netlists folder {added {}}} {
     puts $fid $text
     close $fid
     lassign [ngspice $folder deck.sp] status output
+    set log [file join $folder ngspice.log]
     if {$status} {
-        error "ngspice failed at [dict get $corner name]: see [file join $folder ngspice.log]"
+        error "ngspice failed at [dict get $corner name]: see $log"
+    }
+    set line [fallback $output]
+    if {$line ne ""} {
+        error "[shown $deck] at [dict get $corner name]: the op converged only through the transient fallback ($line), see $log"
     }
     return [dict create deck [shown $deck] corner [dict get $corner name] figures [figures $output]]
+}
+
+# An op that ngspice reached only through its transient fallback, after gmin
+# and source stepping failed, is where a short transient from zero stopped,
+# which need not be the DC point; the line that says so, or nothing.
+proc ::casmire::bench::fallback {output} {
+    if {[regexp -nocase -line {^.*transient op started.*$} $output line]} { return [string trim $line] }
+    return ""
+}
+
+# the ngspice logs under a folder, at any depth
+proc ::casmire::bench::logs {folder} {
+    set paths [glob -nocomplain -types f -directory $folder ngspice.log]
+    foreach inner [glob -nocomplain -types d -directory $folder *] {
+        lappend paths {*}[logs $inner]
+    }
+    return $paths
 }
 
 # one batch run of a deck in its own folder, the log kept beside it; the
@@ -118,6 +140,7 @@ proc ::casmire::bench::command {script corner netlist folder} {
     set fid [open $header w]
     puts $fid [header $corner {}]
     close $fid
+    set start [clock seconds]
     set status [catch {exec [info nameofexecutable] $script -netlist $netlist -header $header -dir $folder 2>@1} output]
     regsub {\n?child process exited abnormally$} $output {} output
     set fid [open [file join $folder command.log] w]
@@ -127,6 +150,17 @@ proc ::casmire::bench::command {script corner netlist folder} {
     if {$status} {
         set last [lindex [split [string trim $output] \n] end]
         error "[shown $script] failed at $name: $last (see [file join $folder command.log])"
+    }
+
+    # the bench's own ngspice runs; a log older than this run was left by an earlier one
+    foreach log [lsort [logs $folder]] {
+        if {[file mtime $log] < $start} continue
+        set fid [open $log]
+        set line [fallback [read $fid]]
+        close $fid
+        if {$line ne ""} {
+            error "[shown $script] at $name: an op converged only through the transient fallback ($line), see $log"
+        }
     }
     return [dict create deck [shown $script] corner $name figures [figures $output]]
 }

@@ -186,5 +186,56 @@ test bench-run-no-control {lines for a deck without a control block fail} -body 
     ::casmire::bench::run [file join $cases no_control.sp] $corner $empty [file join $folder no_control] {{print x}}
 } -returnCodes error -match glob -result {deck */no_control.sp has no .endc for the added lines}
 
+# ops that ngspice reached only through its transient fallback
+proc said {path pattern} {
+    set fid [open $path]
+    set text [read $fid]
+    close $fid
+    regexp -nocase $pattern $text
+}
+
+test bench-fallback-line {captured output of an op through the transient fallback gives the line that says so} -body {
+    ::casmire::bench::fallback "Note: Transient op started\nNote: Transient op finished successfully\n\nCircuit: divider\nmid_v = 5.400000e-01"
+} -result {Note: Transient op started}
+
+test bench-fallback-gmin {captured output of an op through gmin stepping gives nothing} -body {
+    ::casmire::bench::fallback "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n\nCircuit: divider\nmid_v = 5.400000e-01"
+} -result {}
+
+test bench-run-fallback {a deck whose op needed the transient fallback fails, naming deck and corner} -body {
+    ::casmire::bench::run [file join $cases divider.sp] $corner [list [file join $cases fallback.spice]] [file join $folder fallback]
+} -returnCodes error -match glob -result {tests/cases/bench/divider.sp at hot: the op converged only through the transient fallback (Note: Transient op started), see */fallback/ngspice.log}
+
+test bench-run-gmin {a deck whose op needed gmin stepping passes} -body {
+    set run [::casmire::bench::run [file join $cases divider.sp] $corner [list [file join $cases gmin.spice]] [file join $folder gmin]]
+    list [format %.3f [::casmire::bench::figure $run mid_v]] [said [file join $folder gmin ngspice.log] {gmin stepping completed}]
+} -result {0.540 1}
+
+test bench-run-op {a deck whose op converged at once passes} -body {
+    set run [::casmire::bench::run [file join $cases divider.sp] $corner $empty [file join $folder op]]
+    list [format %.3f [::casmire::bench::figure $run mid_v]] [said [file join $folder op ngspice.log] {gmin|source step|transient op}]
+} -result {0.540 0}
+
+test bench-command-fallback {a command bench with an op through the transient fallback in a folder below its own fails, naming bench and corner} -body {
+    ::casmire::bench::command [file join $cases divider.tcl] $corner [file join $cases fallback.spice] [file join $folder command_fallback]
+} -returnCodes error -match glob -result {tests/cases/bench/divider.tcl at hot: an op converged only through the transient fallback (Note: Transient op started), see */command_fallback/op/ngspice.log}
+
+test bench-command-op {a command bench whose op converged at once passes} -body {
+    set run [::casmire::bench::command [file join $cases divider.tcl] $corner [file join $cases empty.spice] [file join $folder command_op]]
+    format %.3f [::casmire::bench::figure $run mid_v]
+} -result 0.540
+
+test bench-command-old-log {a fallback in a log left by an earlier run in the folder is not read} -body {
+    set here [file join $folder command_old]
+    file mkdir [file join $here earlier]
+    set log [file join $here earlier ngspice.log]
+    set fid [open $log w]
+    puts $fid "Note: Transient op started"
+    close $fid
+    file mtime $log [expr {[clock seconds] - 60}]
+    set run [::casmire::bench::command [file join $cases divider.tcl] $corner [file join $cases empty.spice] $here]
+    format %.3f [::casmire::bench::figure $run mid_v]
+} -result 0.540
+
 cleanupTests
 file delete -force $folder

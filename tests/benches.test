@@ -123,8 +123,7 @@ puts $fid [::casmire::bench::header $typical {}]
 close $fid
 set surgery [::casmire::loop::surgery $netlist]
 set gm [dict get [::casmire::gm::run $surgery $header [file join $folder gm]] gm_half_ms]
-# the loop bench refuses the common-mode figure at every corner, and only the
-# differential gain is read here
+# only the differential gain of the loop bench is read here
 lassign [::casmire::loop::run $surgery $header [file join $folder loop]] loop_figures
 if {![dict exists $loop_figures dc_gain_db]} { error "the loop bench gave no dc_gain_db at tt" }
 set gain [expr {10 ** ([dict get $loop_figures dc_gain_db] / 20.0)}]
@@ -200,8 +199,8 @@ test benches-supply-factors {twice the supply, or the core alone, fails the comp
 # in volts and lasts from pulse_start to pulse_end
 proc stand_in {name args} {
     global folder cases
-    set values [dict create supply_ma 2.0 pulse_start 1u pulse_end 200u shift_cm 0 shift_iref 0 \
-        shift_vbp 0 shift_vbpc 0 shift_vbnc 0 shift_vcm 0 shift_vr 0 shift_vcmfb 0]
+    set values [dict create supply_ma 2.0 extra1_ma 0 extra2_ma 0 extra3_ma 0 pulse_start 1u pulse_end 200u \
+        shift_cm 0 shift_iref 0 shift_vbp 0 shift_vbpc 0 shift_vbnc 0 shift_vcm 0 shift_vr 0 shift_vcmfb 0]
     foreach {key value} $args {
         if {![dict exists $values $key]} { error "no parameter $key" }
         dict set values $key $value
@@ -246,6 +245,29 @@ test benches-startup-each-bias {each bias net alone 10.5 mV off fails} -body {
 test benches-startup-current-limit {an operating point of 1.05 mA passes and 0.95 mA is taken for the zero-current state} -body {
     list [lindex [startup live [stand_in live supply_ma 1.05]] 0] [lindex [startup dead [stand_in dead supply_ma 0.95]] 0]
 } -result {1 0}
+
+# the op current of each case as its run printed it, then the bench's idd_op_ma
+proc currents {name netlist} {
+    global folder benches typical
+    set here [file join $folder $name]
+    set result [::casmire::bench::command [file join $benches startup.tcl] $typical $netlist $here]
+    set values {}
+    foreach case {1 2 3} {
+        set fid [open [file join $here case$case ngspice.log]]
+        set printed [::casmire::bench::figures [read $fid]]
+        close $fid
+        lappend values [format %.3f [dict get $printed idd_op_ma]]
+    }
+    lappend values [format %.3f [::casmire::bench::figure $result idd_op_ma]]
+}
+
+test benches-startup-least-early {of unequal op currents the least, in case 1, is idd_op_ma} -body {
+    currents least_early [stand_in least_early extra1_ma -0.4 extra2_ma 0.4]
+} -result {1.600 2.400 2.000 1.600}
+
+test benches-startup-least-late {of unequal op currents the least, in case 3, is idd_op_ma} -body {
+    currents least_late [stand_in least_late extra1_ma 0.6 extra2_ma 0.2 extra3_ma -0.2]
+} -result {2.600 2.200 1.800 1.800}
 
 test benches-startup-case-1 {a step within the 1 us ramp's last window fails, and settles 45 us after the ramp} -body {
     startup case_1 [stand_in case_1 shift_cm 30m pulse_start 45u pulse_end 46u]

@@ -30,7 +30,24 @@ set points {
 }
 set above {sg13_lv_nmos tt 0.6 0.41 0.65 0.13 -40}
 
-set operating_points [list $above]
+# points of a random draw that missed ngspice at lengths above 0.5 um and in
+# weak inversion at low VDS: device, corner, L, VGS, VDS, VSB and temperature
+set drawn {
+    nmos-tt-2.5a {sg13_lv_nmos tt 2.5 0.6413 0.3583 0.2425 27}
+    nmos-tt-2.5b {sg13_lv_nmos tt 2.5 0.6167 1.0955 0.4180 27}
+    nmos-tt-2.0 {sg13_lv_nmos tt 2.0 0.3140 0.1021 0.5164 -40}
+    nmos-ss-1.25 {sg13_lv_nmos ss 1.25 0.3911 1.1168 0.2180 -40}
+    nmos-ff-0.72 {sg13_lv_nmos ff 0.72 0.2514 0.1067 0.0134 -40}
+    nmos-ff-0.86 {sg13_lv_nmos ff 0.86 0.7399 1.1631 0.6967 125}
+    nmos-ff-1.25 {sg13_lv_nmos ff 1.25 0.5034 0.4793 0.5992 27}
+    pmos-tt-0.61a {sg13_lv_pmos tt 0.61 0.7515 1.1853 0.5083 125}
+    pmos-tt-0.61b {sg13_lv_pmos tt 0.61 0.7209 1.1344 0.2160 125}
+    pmos-tt-1.25 {sg13_lv_pmos tt 1.25 0.2573 1.0269 0.1719 -40}
+    pmos-ff-1.25 {sg13_lv_pmos ff 1.25 0.5265 0.8423 0.4185 -40}
+    pmos-ff-1.0 {sg13_lv_pmos ff 1.0 0.5654 0.1285 0.4902 27}
+}
+
+set operating_points [list $above {*}[dict values $drawn]]
 foreach {name point} $points {
     lassign $point device corner l vgs vds vsb temp lower upper
     foreach length [list $l $lower $upper] {
@@ -170,13 +187,13 @@ proc simulate {device corner l vgs vds vsb temp} {
 }
 
 # errors of the lookup against ngspice, printed for the record; the misses of
-# ID and gm beyond 1 % and of gds beyond 5 % are returned
-proc compare {device corner l vgs vds vsb temp} {
+# ID and gm beyond 1 % and of gds beyond its limit are returned
+proc compare {device corner l vgs vds vsb temp {gds_limit 0.05}} {
     set simulated [simulate $device $corner $l $vgs $vds $vsb $temp]
     set point [::casmire::table::lookup [table $device $corner] 5 $l $vgs $vds $vsb $temp]
     set errors {}
     set misses {}
-    foreach {name tolerance} {id 0.01 gm 0.01 gds 0.05} {
+    foreach {name tolerance} [list id 0.01 gm 0.01 gds $gds_limit] {
         set error [expr {[dict get $point $name] / [dict get $simulated $name] - 1}]
         lappend errors [format "%s %+.2f %%" $name [expr {100 * $error}]]
         if {abs($error) > $tolerance} {
@@ -257,6 +274,15 @@ foreach {name point} $points {
 test lookup-ngspice-above {sg13_lv_nmos tt interpolated at L = 0.6 um matches ngspice} -body {
     compare {*}$above
 } -result {}
+
+# the drawn points, with gds held to 20 %
+
+foreach {name point} $drawn {
+    lassign $point device corner l vgs vds vsb temp
+    test lookup-ngspice-drawn-$name "$device $corner at L = $l um, VDS = $vds V, $temp C matches ngspice" -body {
+        compare $device $corner $l $vgs $vds $vsb $temp 0.20
+    } -result {}
+}
 
 file delete -force $scratch
 cleanupTests

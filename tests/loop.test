@@ -59,10 +59,12 @@ proc parallel {args} {
 
 # the ideal cells by hand: half circuit of the differential loop, with the
 # sense resistors and capacitors to the mid-point that is at AC ground, and the
-# common-mode loop, in which no current flows in them
+# common-mode loop, in which no current flows in them; gq of the input common
+# mode reaches each output through the pmos cascode, less what rx takes
 set ideal {
     gm1 0 r1 10e3 c1 80e-15 gm 20e-3 ro 50e3 co 20e-12 ci 2e-15 rf 1300.0 cf 0
     rs 520e3 cs 150e-15 gcm 0.2e-3 rcm 10e3 ccm 0.1e-12 gmk 1e-3 cg 0.1e-12
+    gq 0 gc 20e-3 rx 10e3
 }
 proc loops {values frequency} {
     set omega [expr {2 * acos(-1) * $frequency}]
@@ -80,9 +82,12 @@ proc loops {values frequency} {
         }
         set out_cm [parallel [resistor $ro] [capacitor $co $omega] $branch]
         set driver [parallel [resistor $rcm] [capacitor $ccm $omega] [capacitor [expr {2 * $cg}] $omega]]
-        set common [c* [c* [list [expr {$gcm * $gmk}] 0.0] $driver] $out_cm]
+        set feedback [c* [list [expr {$gcm * $gmk}] 0.0] $driver]
+        set second [c* [list [expr {-$gq * $gc / ($gc + 1.0 / $rx)}] 0.0] $beta]
+        set common [c* [c+ $feedback $second] $out_cm]
+        set positive [c* $second $out_cm]
     }
-    return [list $differential $common]
+    return [list $differential $common $positive]
 }
 proc magnitude {z} { lassign $z re im; expr {hypot($re, $im)} }
 proc degrees {z} { lassign $z re im; expr {atan2($im, $re) * 180 / acos(-1)} }
@@ -169,18 +174,19 @@ test loop-cf-surgery {after the surgery only the probe joins each output to its 
         }
     }
     list $joins [dict get $surgery report]
-} -result {{vpp vpn} {{outp: xrf2 and xcfb2 to inn} {outn: xrf1 and xcfb1 to inp} {common mode: vcmfb at xmk2, xmk1}}}
+} -result {{vpp vpn} {{outp: xrf2 and xcfb2 to inn} {outn: xrf1 and xcfb1 to inp} {common mode: outp at xmn2} {common mode: outn at xmn1}}}
 
 test loop-pieces-hand {with each net cut into pieces, as an extraction with wire resistance names them, the loop agrees with the hand calculation} -body {
     lassign [bench pieces] status figures
     agree $figures $with_cf
 } -result {1 1 1 1 1 1}
 
-test loop-pieces-surgery {the pieces are matched by their net, either end of a finger may be its drain, and the probe sits at RF's own piece} -body {
+test loop-pieces-surgery {the pieces are matched by their net, either end of a finger may be its drain, the probe sits at RF's own piece, and the cascode drains of two pieces meet at one} -body {
     set surgery [::casmire::loop::surgery [file join $cases pieces.spice]]
-    set probes [lsearch -all -inline -regexp [split [dict get $surgery text] \n] {^v(pp|pn|pc) }]
-    list $probes [dict get $surgery report]
-} -result {{{vpp fbp outp__a1 dc 0 ac 0} {vpn fbn outn__a1 dc 0 ac 0} {vpc cmg vcmfb__d1 dc 0 ac 0}} {{outp: xrf2 and xcfb2 to inn} {outn: xrf1 and xcfb1 to inp} {common mode: vcmfb at xmk2, xmk1, xmk1b}}}
+    set probes [lsearch -all -inline -regexp [split [dict get $surgery text] \n] {^v(pp|pn) }]
+    set common [lsearch -all -inline -regexp -nocase [split [dict get $surgery common] \n] {^(v(cp|cn)|xmn1b?) }]
+    list $probes $common [dict get $surgery report]
+} -result {{{vpp fbp outp__a1 dc 0 ac 0} {vpn fbn outn__a1 dc 0 ac 0}} {{XMn1 cmn vbnc y1__c1 vss sg13_lv_nmos w=20u} {XMn1b y1__c1 vbnc cmn vss sg13_lv_nmos w=1p} {vcp outp__a3 cmp dc 0 ac 0} {vcn outn__a3 cmn dc 0 ac 0}} {{outp: xrf2 and xcfb2 to inn} {outn: xrf1 and xcfb1 to inp} {common mode: outp at xmn2} {common mode: outn at xmn1, xmn1b; 2 pieces joined at outn__a3}}}
 
 test loop-cf-unbroken {with the cmim left across the break the margin is off the hand calculation, so the test can tell} -body {
     set surgery [::casmire::loop::surgery [file join $cases feedback_cap.spice]]
@@ -192,7 +198,48 @@ test loop-cf-unbroken {with the cmim left across the break the margin is off the
 
 test loop-sense-caps {the cmim from each output to the sense node is not taken for a feedback capacitor} -body {
     dict get [::casmire::loop::surgery [file join $cases one_pole.spice]] report
-} -result {{outp: xrf2 to inn} {outn: xrf1 to inp} {common mode: vcmfb at xmk2, xmk1}}
+} -result {{outp: xrf2 to inn} {outn: xrf1 to inp} {common mode: outp at xmn2} {common mode: outn at xmn1}}
+
+# second common-mode loop
+set second [dict merge $ideal {gq 0.14e-3}]
+
+# the common-mode copy of a cell with its probes moved to the sink gates of
+# xmk1 and xmk2, as the bench broke the loop before
+proc gate_break {name} {
+    global cases
+    set surgery [::casmire::loop::surgery [file join $cases $name.spice]]
+    set fid [open [file join $cases $name.spice]]
+    set text [read $fid]
+    close $fid
+    set probes "vcn gaten vcmfb dc 0 ac 0\nicn 0 gaten dc 0 ac 0\nvcp gatep vcmfb dc 0 ac 0\nicp 0 gatep dc 0 ac 0"
+    set text [string map [list "XMk1 y1 vcmfb " "XMk1 y1 gaten " "XMk2 y2 vcmfb " "XMk2 y2 gatep " \
+        "rsupply vdd vss 10k\n.ends" "rsupply vdd vss 10k\n$probes\n.ends"] $text]
+    dict set surgery common $text
+    dict set surgery nodes {outn {gaten vcmfb} outp {gatep vcmfb}}
+    return $surgery
+}
+
+test loop-second-open {by hand, the second loop alone returns about 7 at 1 kHz in phase, so with the CMFB open it has a right-half-plane pole} -body {
+    set t [lindex [loops $second 1e3] 2]
+    list [format %.2f [magnitude $t]] [expr {round(abs([degrees $t]))}]
+} -result {6.97 180}
+
+test loop-second-hand {with the second loop in, the break at the drains agrees with the hand calculation of both loops together} -body {
+    lassign [bench second_loop] status figures
+    agree $figures $second
+} -result {1 1 1 1 1 1}
+
+test loop-gates-sound {on the cell without a second loop the break at the sink gates gives the figures of the break at the drains, as the ideal cascodes pass the sink current whole} -body {
+    lassign [::casmire::loop::run [gate_break one_pole] $header [file join $folder gates_one_pole]] gates
+    lassign [bench one_pole] status drains
+    list [expr {abs([dict get $gates cm_dc_gain_db] - [dict get $drains cm_dc_gain_db]) < 0.01}] \
+        [expr {abs([dict get $gates cm_pm_deg] - [dict get $drains cm_pm_deg]) < 0.1}]
+} -result {1 1}
+
+test loop-second-gates {broken at the sink gates, with the second loop left closed, the cell gives no common-mode margin} -body {
+    lassign [::casmire::loop::run [gate_break second_loop] $header [file join $folder gates_second]] figures problems
+    list [dict exists $figures cm_pm_deg] $problems
+} -result {0 {{the common-mode loop gain at 1 kHz is not positive (phase -179.9 deg): positive feedback, a probe the wrong way round or a pole below 1 kHz}}}
 
 # refusals
 test loop-no-rf {a side whose feedback resistor is a plain resistor fails, named} -body {
@@ -207,13 +254,25 @@ test loop-same-input {two feedback resistors on one input fail} -body {
     refusal same_input
 } -match glob -result {1 {loop: netlist */same_input.spice: both feedback resistors end on inp}}
 
-test loop-no-sink {cascodes with no nmos sink under them fail} -body {
-    refusal no_sink
-} -match glob -result {1 {loop: netlist */no_sink.spice: no nmos sink under the cascode of outp}}
+test loop-no-drain {outputs with no MOS drain on them fail, the side named} -body {
+    refusal no_drain
+} -match glob -result {1 {loop: netlist */no_drain.spice: no MOS drain on outp for the common-mode loop}}
 
-test loop-split-gates {sinks with their gates on two nets fail} -body {
-    refusal split_gates
-} -match glob -result {1 {loop: netlist */split_gates.spice: the output sinks have their gates on vcmfb, vcmfb2, not on one net}}
+test loop-one-drain {one output with no MOS drain on it fails, though the other has one} -body {
+    refusal one_drain
+} -match glob -result {1 {loop: netlist */one_drain.spice: no MOS drain on outn for the common-mode loop}}
+
+# Both cells were refused when the common-mode loop was broken at the sink
+# gates. The break is now at the cascode drains, which both cells have, and
+# reads no sink. no_sink then has no common-mode loop left, and its zero
+# return ratio fails the run.
+test loop-no-sink {cascodes with no sink under them leave no common-mode loop, and the bench fails on its zero return ratio} -body {
+    refusal no_sink
+} -match glob -result {1 {loop: ngspice: Error: * (see */loop.tcl.no_sink/common_mode/ngspice.log)}}
+
+test loop-split-gates {sinks with their gates on two nets do not change the break at the drains} -body {
+    dict get [::casmire::loop::surgery [file join $cases split_gates.spice]] report
+} -result {{outp: xrf2 to inn} {outn: xrf1 to inp} {common mode: outp at xmn2} {common mode: outn at xmn1}}
 
 test loop-missing {a missing netlist fails} -body {
     refusal none
@@ -383,15 +442,30 @@ proc inductor_break {netlist folder} {
     return [list $deck $copy]
 }
 
+# the header at tt and the loop bench's figures there, run once
+proc tia_header {} {
+    global folder typical
+    set header [file join $folder tia_header.spice]
+    if {![file exists $header]} {
+        file mkdir $folder
+        set fid [open $header w]
+        puts $fid [::casmire::bench::header $typical {}]
+        close $fid
+    }
+    return $header
+}
+proc tia_tian {} {
+    global folder netlist tian
+    if {![info exists tian]} {
+        lassign [::casmire::loop::run [::casmire::loop::surgery $netlist] [tia_header] [file join $folder tia_loop]] tian
+    }
+    return $tian
+}
+
 test loop-tia-second {at tt the differential loop agrees with the inductor break within 1 dB and 3 deg} -body {
     lassign [inductor_break $netlist [file join $folder inductor]] deck copy
     set second [::casmire::bench::run $deck $typical [list $copy] [file join $folder inductor run]]
-    set header [file join $folder tia_header.spice]
-    set fid [open $header w]
-    puts $fid [::casmire::bench::header $typical {}]
-    close $fid
-    # the common-mode loop may be refused; the differential figures stand alone
-    lassign [::casmire::loop::run [::casmire::loop::surgery $netlist] $header [file join $folder tia_loop]] tian
+    set tian [tia_tian]
     list \
         [expr {abs([dict get $tian dc_gain_db] - [::casmire::bench::figure $second inductor_gain_db]) < 1.0}] \
         [expr {abs([dict get $tian pm_deg] - [::casmire::bench::figure $second inductor_pm_deg]) < 3.0}]
@@ -406,6 +480,100 @@ test loop-tia-inductor-cut {the inductor break moved both feedback resistors, an
     set models [lsort -unique [lmap line $moved {lindex $line [lsearch -glob $line *=*]-1}]]
     list [expr {"xrf1" in $names && "xrf2" in $names}] [expr {[llength $models] > 0 && [lindex $models 0] in {cap_cmim rppd} && [lindex $models end] in {cap_cmim rppd}}]
 } -result {1 1}
+
+# The common-mode view: the drains of the output cascodes reach their output
+# through 1 GH and go to AC ground through a 0 V meter and 1 F, and 1 A is
+# injected into each output. The current that the drains return, over the
+# current injected, is the return ratio of a current-source driver. It is
+# read near the crossing only: below a few MHz the output has no resistance
+# to ground once the drains are off it, and the ratio rises without limit.
+# The drains' own admittance, which Tian's probe leaves on the output, goes
+# to ground here, which moves the crossing by a few percent and the margin
+# by a few degrees.
+proc short_break {netlist folder} {
+    set fid [open $netlist]
+    set text [read $fid]
+    close $fid
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $fields 0] eq ".subckt" && [lindex $fields 1] eq "tia"} { set inside 1 }
+        if {$inside && [lindex $fields 0] eq ".ends"} {
+            foreach side {p n} {
+                lappend lines "lbreak$side drain$side out$side 1e9" "vmeter$side drain$side meter$side dc 0" \
+                    "cshort$side meter$side 0 1" "itest$side 0 out$side dc 0 ac 1"
+            }
+            set inside 0
+        }
+        set model [lindex $fields [expr {[lsearch -glob $fields *=*] - 1}]]
+        if {$inside && $model in {sg13_lv_nmos sg13_lv_pmos} && [lindex $fields 1] in {outp outn}} {
+            set line [join [lreplace [regexp -all -inline {\S+} $line] 1 1 [string map {out drain} [lindex $fields 1]]]]
+        }
+        lappend lines $line
+    }
+    file mkdir $folder
+    set copy [file join $folder tia_short.spice]
+    set fid [open $copy w]
+    puts $fid [join $lines \n]
+    close $fid
+
+    set deck [file join $folder short.sp]
+    set fid [open $deck w]
+    puts $fid "tia common-mode loop gain, drains held at AC ground"
+    puts $fid "vsupply vdd 0 {vdd}\niref vdd iref {20u*iref_scale}\nxdut inp inn outp outn vdd 0 iref tia"
+    puts $fid ".nodeset v(outp)={0.62*vdd} v(outn)={0.62*vdd} v(inp)={0.62*vdd} v(inn)={0.62*vdd}\n.options itl1=400"
+    puts $fid ".control\nset num_threads=1\nac dec 50 1k 2g"
+    puts $fid "let t = -(i(v.xdut.vmetern) + i(v.xdut.vmeterp)) / 2"
+    puts $fid "let tdb = vdb(t)\nlet tph = 180 / pi * cph(t)"
+    puts $fid "meas ac crossing when tdb=0 cross=last\nmeas ac phase find tph when tdb=0 cross=last"
+    puts $fid "let short_ugf_mhz = crossing / 1e6\nlet short_pm_deg = 180 + phase\nprint short_ugf_mhz short_pm_deg"
+    puts $fid ".endc\n.end"
+    close $fid
+    return [list $deck $copy]
+}
+
+proc tia_short {} {
+    global folder typical netlist short
+    if {![info exists short]} {
+        lassign [short_break $netlist [file join $folder short]] deck copy
+        set run [::casmire::bench::run $deck $typical [list $copy] [file join $folder short run]]
+        set short [dict create pm [::casmire::bench::figure $run short_pm_deg] ugf [::casmire::bench::figure $run short_ugf_mhz]]
+    }
+    return $short
+}
+
+# a margin and crossing against the drains held at AC ground, within 4 deg and 5 %
+proc near_short {pm ugf} {
+    set short [tia_short]
+    list [expr {abs($pm - [dict get $short pm]) < 4.0}] [expr {abs($ugf / [dict get $short ugf] - 1) < 0.05}]
+}
+
+# the common-mode deck with the readings of 2 T, T / 2 and -T added
+proc scaled_deck {nodes header copy} {
+    set lines [::casmire::loop::common $nodes $header $copy]
+    set added {}
+    foreach {name factor} {double 2 half 0.5 negative -1} {
+        lappend added "let t_$name = $factor * t" "let db_$name = vdb(t_$name)" "let ph_$name = 180 / pi * cph(t_$name)" \
+            "meas ac ${name}_ugf when db_$name=0 cross=last" "meas ac ${name}_phase find ph_$name when db_$name=0 cross=last" \
+            "print ${name}_ugf ${name}_phase"
+    }
+    return [linsert $lines [lsearch -exact $lines .endc] {*}$added]
+}
+
+test loop-tia-common-second {at tt the common-mode margin agrees with the drains held at AC ground within 4 deg, and its crossing within 5 %} -body {
+    set tian [tia_tian]
+    near_short [dict get $tian cm_pm_deg] [dict get $tian cm_ugf_mhz]
+} -result {1 1}
+
+test loop-tia-common-wrong {the same comparison fails for the loop gain doubled, halved or of the other sign} -body {
+    set surgery [::casmire::loop::surgery $netlist]
+    set printed [::casmire::loop::simulate [dict get $surgery common] [tia_header] [file join $folder scaled] loop \
+        [list ::scaled_deck [dict get $surgery nodes]]]
+    lmap name {double half negative} {
+        expr {[near_short [expr {180 + [dict get $printed ${name}_phase]}] [expr {[dict get $printed ${name}_ugf] / 1e6}]] eq {1 1}}
+    }
+} -result {0 0 0}
 
 # Mirror and folding-node losses (the mirror ratio is below 3 and part of the
 # signal current is lost in the folding nodes) put the simulated figure below

@@ -104,6 +104,75 @@ test offset-shift-cut {the copy moves only the xpair node and adds one source} -
     list [regexp -all -line -inline {^.*inn_gate.*$} $copy]
 } -result {{{xpair inp inn_gate taila tailb x1 d1b x2 d2b vss tia_pair} {vshift inn_gate inn dc 2m}}}
 
+# the operating point of a sample
+
+# a copy of the netlist with the gates of both tail mirrors at vss, so that
+# only the bias branches draw current
+proc tails_off {netlist name} {
+    global folder
+    set lines {}
+    set found 0
+    foreach line [split [slurp $netlist] \n] {
+        if {[regexp -nocase {^(XMt[ab] tail[ab]) iref (.*)$} $line -> head rest]} {
+            set line "$head vss $rest"
+            incr found
+        }
+        lappend lines $line
+    }
+    if {$found != 2} { error "$netlist has $found tail mirrors with their gates on iref, not two" }
+    return [spill [file join $folder $name.spice] [join $lines \n]]
+}
+
+# the stand-in cell at the given supply current and output level
+proc stand_in {name supply_ma out_v} {
+    global root folder
+    set cell [slurp [file join $root tests cases offset fake_tia.spice]]
+    return [spill [file join $folder $name.spice] ".param supply_ma=$supply_ma out_v=$out_v\n$cell"]
+}
+
+# 1 when the run at tt fails on the band, 0 when it passes
+proc refused {netlist name} {
+    global deck
+    if {![catch {vos $deck $netlist $name} message]} { return 0 }
+    if {![string match "ngspice: Error: the op draws *, outside the band of *" $message]} { error $message }
+    return 1
+}
+
+test offset-op-band {the tia at tt prints its supply and output common mode, inside the band} -body {
+    set result [::casmire::bench::run $deck $typical [list $netlist] [file join $folder op_band]]
+    set idd [::casmire::bench::figure $result idd_ma]
+    set cm [::casmire::bench::figure $result out_cm_v]
+    expr {$idd > 1 && $idd < 5 && $cm > 0.3 && $cm < 0.9}
+} -result 1
+
+test offset-tails-off {the tia with its tail mirrors off draws only its bias branches and fails} -body {
+    vos $deck [tails_off $netlist tails_off] tails_off
+} -returnCodes error -match glob -result {ngspice: Error: the op draws 0.2* mA with its outputs at * V, outside the band of 1 to 5 mA and 0.3 to 0.9 V}
+
+test offset-stand-in-off {a stand-in in the zero-current state, 0.246 mA with its outputs at 50 mV, fails} -body {
+    vos $deck [stand_in zero 0.246 0.05] zero
+} -returnCodes error -result {ngspice: Error: the op draws 0.246 mA with its outputs at 0.05 V, outside the band of 1 to 5 mA and 0.3 to 0.9 V}
+
+test offset-stand-in-op {a stand-in at its op, 2.7 mA with its outputs at 0.61 V, passes with no offset} -body {
+    format %.3f [vos $deck [stand_in live 2.7 0.61] live]
+} -result 0.000
+
+test offset-band-current {with the outputs at 0.61 V, 0.95 and 5.05 mA fail and 1.05 and 4.95 mA pass} -body {
+    lmap supply {0.95 1.05 4.95 5.05} {
+        refused [stand_in supply_$supply $supply 0.61] supply_$supply
+    }
+} -result {1 0 0 1}
+
+test offset-band-common-mode {at 2.7 mA, outputs at 0.29 and 0.91 V fail and at 0.31 and 0.89 V pass} -body {
+    lmap level {0.29 0.31 0.89 0.91} {
+        refused [stand_in level_$level 2.7 $level] level_$level
+    }
+} -result {1 0 0 1}
+
+test offset-tails-off-missing {a netlist without both tail mirrors on iref fails} -body {
+    tails_off [stand_in no_tails 2.7 0.61] no_tails_off
+} -returnCodes error -match glob -result {*no_tails.spice has 0 tail mirrors with their gates on iref, not two}
+
 # missing and garbled figures
 test offset-no-figure {a run that prints no vos_mv fails, naming the deck and corner} -body {
     set copy [edited "print vos_mv" "print v(outp)" no_figure]

@@ -338,7 +338,7 @@ test predict-no-convergence {an op that only a short transient reaches fails the
     } finally {
         close $null
     }
-} -returnCodes error -match glob -result {the op at tt did not converge: Note: Transient op started (see *)}
+} -returnCodes error -match glob -result {tests/cases/predict/no_convergence.sp at tt: the op converged only through the transient fallback (Note: Transient op started), see */failing/tt/ngspice.log}
 
 set output [file join $folder typical.txt]
 set channel [open $output w]

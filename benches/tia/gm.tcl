@@ -33,7 +33,7 @@ proc ::casmire::gm::deck {header copy} {
 }
 
 proc ::casmire::gm::run {surgery header folder} {
-    set printed [::casmire::loop::simulate $surgery $header $folder gm ::casmire::gm::deck]
+    set printed [::casmire::loop::simulate [dict get $surgery text] $header $folder gm ::casmire::gm::deck]
     set log [file join $folder ngspice.log]
     foreach name {gm_mag_ms gm_real_ms} {
         if {![dict exists $printed $name]} { error "ngspice printed no $name: see $log" }

@@ -6,14 +6,22 @@ source [file join $root casmire bench.tcl]
 namespace eval ::casmire::loop {
     variable cell tia
     variable ports {inp inn outp outn vdd vss iref}
-    variable nmos sg13_lv_nmos
+    variable mos {sg13_lv_nmos sg13_lv_pmos}
 
     # net and probe names of each break
     variable breaks {
         outp {net fbp voltage vpp current ipp}
         outn {net fbn voltage vpn current ipn}
     }
-    variable gates {net cmg voltage vpc current ipc}
+    variable drains {
+        outp {net cmp voltage vcp current icp}
+        outn {net cmn voltage vcn current icn}
+    }
+
+    # 15 a decade finds the crossing within 0.5 % and the margin within 0.2 deg
+    # of 50 a decade; above 2 GHz the extracted loop gain rises again and could
+    # give a false last crossing
+    variable sweep "ac dec 15 1k 2g"
 
     # starting values of the bias nets, in V
     variable starts {
@@ -121,13 +129,41 @@ proc ::casmire::loop::net {node} {
     return $net
 }
 
-# the copy of the netlist with the probes in, and what was broken
+# the netlist with cards rewritten, changes as {card index} to {position net
+# ...}, and the probes put in before the cell's .ends
+proc ::casmire::loop::copy {lines cards end changes probes} {
+    set skip {}
+    dict for {index moves} $changes {
+        lassign [lindex $cards $index] first last text
+        set fields [regexp -all -inline {\S+} $text]
+        foreach {position net} $moves { lset fields $position $net }
+        dict set skip $first [join $fields]
+        for {set number [expr {$first + 1}]} {$number <= $last} {incr number} { dict set skip $number {} }
+    }
+    set output {}
+    set ends_line [lindex $cards $end 0]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {$number == $ends_line} { lappend output "* loop probes" {*}$probes }
+        if {[dict exists $skip $number]} {
+            set card [dict get $skip $number]
+            if {$card ne ""} { lappend output $card }
+            continue
+        }
+        lappend output $line
+    }
+    return [join $output \n]
+}
+
+# two copies of the netlist with the probes in, one for each loop, the nodes
+# of the common-mode probes and what was broken
 proc ::casmire::loop::surgery {netlist} {
     variable cell
     variable ports
     variable breaks
-    variable gates
-    variable nmos
+    variable drains
+    variable mos
     lassign [cards $netlist] lines cards
     lassign [body $netlist $cards] start end devices
 
@@ -178,82 +214,67 @@ proc ::casmire::loop::surgery {netlist} {
         error "netlist $netlist: both feedback resistors end on [lindex $inputs 0]"
     }
 
-    # output sinks under the nmos cascodes, and their gate net
-    set sinks {}
-    foreach out [dict keys $breaks] {
-        set below {}
-        # an extraction may name either end of a finger its drain
+    # Both common-mode loops, the CMFB through the sinks and the loop through
+    # RF and the tails, reach the outputs only through the drains of the
+    # output cascodes. Every terminal on an output of a MOS whose channel ends
+    # there goes to the probe, so an extraction's fingers, which sit on many
+    # pieces of the output, meet at one of those pieces.
+    set moves [dict create]
+    set nodes [dict create]
+    dict for {out names} $drains {
+        set found {}
+        set pieces {}
         foreach device $devices {
-            lassign $device name nodes model
-            if {$model ne $nmos} continue
-            set ends [list [net [lindex $nodes 0]] [net [lindex $nodes 2]]]
-            set at [lsearch -exact $ends $out]
-            if {$at >= 0} { lappend below [lindex $ends [expr {1 - $at}]] }
+            lassign $device name terminals model index
+            if {$model ni $mos} continue
+            if {[llength $terminals] != 4} { error "netlist $netlist: $model $name has [llength $terminals] nodes, not 4" }
+            # an extraction may name either end of a finger its drain
+            set ends [list [net [lindex $terminals 0]] [net [lindex $terminals 2]]]
+            if {([lindex $ends 0] eq $out) == ([lindex $ends 1] eq $out)} continue
+            set change {}
+            for {set position 0} {$position < 4} {incr position} {
+                set node [lindex $terminals $position]
+                if {[net $node] ne $out} continue
+                lappend change [expr {$position + 1}] [dict get $names net]
+                lappend pieces $node
+            }
+            dict set moves $index $change
+            lappend found $name
         }
-        set below [lsort -unique $below]
-        if {[llength $below] == 0} { error "netlist $netlist: no nmos cascode on $out for the common-mode loop" }
-        set side {}
-        foreach device $devices {
-            lassign $device name nodes model
-            if {$model ne $nmos} continue
-            set ends [list [net [lindex $nodes 0]] [net [lindex $nodes 2]]]
-            if {$out in $ends || [lindex $ends 0] eq [lindex $ends 1]} continue
-            if {[lindex $ends 0] in $below || [lindex $ends 1] in $below} { lappend side $device }
-        }
-        if {[llength $side] == 0} { error "netlist $netlist: no nmos sink under the cascode of $out" }
-        lappend sinks {*}$side
+        if {[llength $found] == 0} { error "netlist $netlist: no MOS drain on $out for the common-mode loop" }
+        set pieces [lsort -dictionary -unique $pieces]
+        dict set nodes $out [list [lindex $pieces 0] [dict get $names net]]
+        set line "common mode: $out at [join $found {, }]"
+        if {[llength $pieces] > 1} { append line "; [llength $pieces] pieces joined at [lindex $pieces 0]" }
+        lappend report $line
     }
-    set controls [lsort -unique [lmap device $sinks { net [lindex $device 1 1] }]]
-    if {[llength $controls] != 1} {
-        error "netlist $netlist: the output sinks have their gates on [join $controls {, }], not on one net"
-    }
-    if {[lindex $controls 0] in $ports} { error "netlist $netlist: the output sinks have their gates on port [lindex $controls 0]" }
-    set control [lindex [lsort [lmap device $sinks { lindex $device 1 1 }]] 0]
-    foreach device $sinks {
-        dict set changes [lindex $device 3] [list 2 [dict get $gates net]]
-    }
-    lappend report "common mode: [net $control] at [join [lmap device $sinks {lindex $device 0}] {, }]"
 
     # probe names must be new to the cell
     set used $ports
     foreach device $devices { lappend used [lindex $device 0] {*}[lindex $device 1] }
-    foreach {key name} [list {*}[dict get $breaks outp] {*}[dict get $breaks outn] {*}$gates] {
-        if {$name in $used} { error "netlist $netlist: $name, a name the probe needs, is already used in $cell" }
+    foreach names [list {*}[dict values $breaks] {*}[dict values $drains]] {
+        dict for {key name} $names {
+            if {$name in $used} { error "netlist $netlist: $name, a name the probe needs, is already used in $cell" }
+        }
     }
 
-    # copy with the broken cards rewritten and the probes before .ends
-    set probe_lines {}
+    set probes {}
     dict for {out names} $breaks {
         dict with names {
-            lappend probe_lines "$voltage $net [dict get $broken $out] dc 0 ac 0" "$current 0 $net dc 0 ac 0"
+            lappend probes "$voltage $net [dict get $broken $out] dc 0 ac 0" "$current 0 $net dc 0 ac 0"
         }
     }
-    dict with gates {
-        lappend probe_lines "$voltage $net $control dc 0 ac 0" "$current 0 $net dc 0 ac 0"
-    }
-    set output {}
-    set skip {}
-    set ends_line [lindex $cards $end 0]
-    for {set index 0} {$index < [llength $cards]} {incr index} {
-        lassign [lindex $cards $index] first last text
-        if {[dict exists $changes $index]} {
-            lassign [dict get $changes $index] position net
-            dict set skip $first [lreplace [regexp -all -inline {\S+} $text] $position $position $net]
-            for {set number [expr {$first + 1}]} {$number <= $last} {incr number} { dict set skip $number {} }
+    set common_probes {}
+    dict for {out names} $drains {
+        set piece [lindex [dict get $nodes $out] 0]
+        dict with names {
+            lappend common_probes "$voltage $piece $net dc 0 ac 0" "$current 0 $piece dc 0 ac 0"
         }
     }
-    set number 0
-    foreach line $lines {
-        incr number
-        if {$number == $ends_line} { lappend output "* loop probes" {*}$probe_lines }
-        if {[dict exists $skip $number]} {
-            set card [dict get $skip $number]
-            if {$card ne ""} { lappend output [join $card] }
-            continue
-        }
-        lappend output $line
-    }
-    return [dict create text [join $output \n] report $report control $control]
+    return [dict create \
+        text [copy $lines $cards $end $changes $probes] \
+        common [copy $lines $cards $end $moves $common_probes] \
+        nodes $nodes report $report]
 }
 
 # The feedback loops leave ngspice without a solution from zero, so every
@@ -286,10 +307,10 @@ proc ::casmire::loop::stimulus {header copy} {
 }
 
 # control lines of one loop after its current injection: T from both runs,
-# read at 1 kHz and where it crosses 0 dB
-proc ::casmire::loop::readings {prefix voltage_plot} {
+# given as its expression, read at 1 kHz and where it crosses 0 dB
+proc ::casmire::loop::readings {prefix t} {
     return [list \
-        "let t = ($voltage_plot.tv * ti - 1) / ($voltage_plot.tv + ti + 2)" \
+        "let t = $t" \
         "let tdb = vdb(t)" \
         "let tph = 180 / pi * cph(t)" \
         "meas ac ${prefix}_gain_1k find tdb at=1e3" \
@@ -299,18 +320,18 @@ proc ::casmire::loop::readings {prefix voltage_plot} {
         "print ${prefix}_gain_1k ${prefix}_phase_1k ${prefix}_ugf ${prefix}_phase_ugf"]
 }
 
-proc ::casmire::loop::DeckFor {control header copy} {
-    return [deck $header $copy $control]
+# a node of the cell as the deck names it
+proc ::casmire::loop::seen {node} {
+    variable ports
+    if {$node in $ports} { return $node }
+    return xdut.$node
 }
 
-# the four injections are plots ac1 to ac4
-proc ::casmire::loop::deck {header copy control} {
-    # 15 a decade finds the crossing within 0.5 % and the margin within 0.2 deg
-    # of 50 a decade, and 2 GHz leaves room past a common-mode crossing at 1 GHz
-    set sweep "ac dec 15 1k 2g"
+# both injections in antiphase, plots ac1 and ac2
+proc ::casmire::loop::differential {header copy} {
+    variable sweep
     set lines [list "tia loop gain, Tian's probe"]
     lappend lines {*}[stimulus $header $copy] {} .control {set num_threads=1} {}
-
     lappend lines "* differential, voltage in opposite phase" \
         "alter @v.xdut.vpn\[acmag\] = 1" "alter @v.xdut.vpp\[acmag\] = -1" $sweep \
         "let tv = -(v(outn) - v(outp)) / (v(xdut.fbn) - v(xdut.fbp))" {}
@@ -318,30 +339,40 @@ proc ::casmire::loop::deck {header copy control} {
         "alter @v.xdut.vpn\[acmag\] = 0" "alter @v.xdut.vpp\[acmag\] = 0" \
         "alter @i.xdut.ipn\[acmag\] = 1" "alter @i.xdut.ipp\[acmag\] = -1" $sweep \
         "let iy = i(v.xdut.vpn) - i(v.xdut.vpp)" "let ti = iy / (2 - iy)" \
-        {*}[readings diff ac1] {}
-
-    lappend lines "* common mode, voltage" \
-        "alter @i.xdut.ipn\[acmag\] = 0" "alter @i.xdut.ipp\[acmag\] = 0" \
-        "alter @v.xdut.vpc\[acmag\] = 1" $sweep \
-        "let tv = -v(xdut.$control) / v(xdut.cmg)" {}
-    lappend lines "* common mode, current" \
-        "alter @v.xdut.vpc\[acmag\] = 0" "alter @i.xdut.ipc\[acmag\] = 1" $sweep \
-        "let iy = i(v.xdut.vpc)" "let ti = iy / (1 - iy)" \
-        {*}[readings cm ac3] .endc .end
+        {*}[readings diff "(ac1.tv * ti - 1) / (ac1.tv + ti + 2)"] .endc .end
     return $lines
 }
 
-# figures of a broken copy and the problems found, as two lists; a loop whose
-# gain at 1 kHz is not positive gives no figures, so that no margin is read off
-# a loop that has none
-# the broken copy and a deck on it written into the folder, run, and its
-# printed figures; the deck is built by a command given the header and copy
-proc ::casmire::loop::simulate {surgery header folder stem deck_command} {
+# both injections in phase, plots ac1 and ac2; nodes holds, for each output,
+# the output's side of the probe and the drains' side
+proc ::casmire::loop::common {nodes header copy} {
+    variable sweep
+    lassign [dict get $nodes outn] outn drains_n
+    lassign [dict get $nodes outp] outp drains_p
+    set lines [list "tia common-mode loop gain, Tian's probe"]
+    lappend lines {*}[stimulus $header $copy] {} .control {set num_threads=1} {}
+    lappend lines "* common mode, voltage in phase" \
+        "alter @v.xdut.vcn\[acmag\] = 1" "alter @v.xdut.vcp\[acmag\] = 1" $sweep \
+        "let vx = v([seen $outn]) + v([seen $outp])" \
+        "let vy = v([seen $drains_n]) + v([seen $drains_p])" {}
+    # T = (tv ti - 1) / (tv + ti + 2) with tv = -vy / vx, written without the
+    # division by vx, which is zero when the drains are ideal current sources
+    lappend lines "* common mode, current" \
+        "alter @v.xdut.vcn\[acmag\] = 0" "alter @v.xdut.vcp\[acmag\] = 0" \
+        "alter @i.xdut.icn\[acmag\] = 1" "alter @i.xdut.icp\[acmag\] = 1" $sweep \
+        "let iy = i(v.xdut.vcn) + i(v.xdut.vcp)" "let ti = iy / (2 - iy)" \
+        {*}[readings cm "-(ac1.vy * ti + ac1.vx) / (ac1.vx * (ti + 2) - ac1.vy)"] .endc .end
+    return $lines
+}
+
+# a copy and a deck on it written into the folder, run, and its printed
+# figures; the deck is built by a command given the header and copy
+proc ::casmire::loop::simulate {text header folder stem deck_command} {
     if {![file isfile $header]} { error "header $header is missing" }
     file mkdir $folder
     set copy [file join $folder ${stem}_cells.spice]
     set fid [open $copy w]
-    puts $fid [dict get $surgery text]
+    puts $fid $text
     close $fid
     set fid [open [file join $folder $stem.sp] w]
     puts $fid [join [{*}$deck_command $header $copy] \n]
@@ -354,13 +385,21 @@ proc ::casmire::loop::simulate {surgery header folder stem deck_command} {
     return $printed
 }
 
+# Figures of both loops and the problems found, as two lists. Each loop runs
+# on its own copy in its own folder: on an extraction, moving the drains joins
+# their pieces of the output, which the differential loop must not see. A
+# loop whose gain at 1 kHz is not positive gives no figures, so that no margin
+# is read off a loop that has none.
 proc ::casmire::loop::run {surgery header folder} {
-    set printed [simulate $surgery $header $folder loop \
-        [list ::casmire::loop::DeckFor [dict get $surgery control]]]
-    set log [file join $folder ngspice.log]
-    foreach loop {diff cm} {
+    set common [file join $folder common_mode]
+    set printed [simulate [dict get $surgery text] $header $folder loop ::casmire::loop::differential]
+    set printed [dict merge $printed [simulate [dict get $surgery common] $header $common loop \
+        [list ::casmire::loop::common [dict get $surgery nodes]]]]
+    foreach {loop where} [list diff $folder cm $common] {
         foreach reading {gain_1k phase_1k ugf phase_ugf} {
-            if {![dict exists $printed ${loop}_$reading]} { error "ngspice printed no ${loop}_$reading: see $log" }
+            if {![dict exists $printed ${loop}_$reading]} {
+                error "ngspice printed no ${loop}_$reading: see [file join $where ngspice.log]"
+            }
         }
     }
 

@@ -15,8 +15,18 @@ xdut inp inn outp outn vdd 0 iref tia
 set num_threads=1
 op
 
+* supply and output common mode
+let idd_ma = -i(vsupply) * 1000
+let out_cm_v = (v(outp) + v(outn)) / 2
+print idd_ma out_cm_v
+
+* the live op draws 2.5 to 3.0 mA with its outputs at 0.48 to 0.70 V and the core off 0.25 to 0.37 mA, so 1 to 5 mA and 0.3 to 0.9 V part them with room for mismatch
+if idd_ma lt 1 or idd_ma gt 5 or out_cm_v lt 0.3 or out_cm_v gt 0.9
+  echo "Error: the op draws $&idd_ma mA with its outputs at $&out_cm_v V, outside the band of 1 to 5 mA and 0.3 to 0.9 V"
+else
 * RF returns each output to its input at DC, so the differential output is the input offset
-let vos_mv = (v(outp) - v(outn)) * 1000
-print vos_mv
+  let vos_mv = (v(outp) - v(outn)) * 1000
+  print vos_mv
+end
 .endc
 .end

@@ -3,7 +3,9 @@
 .subckt tia inp inn outp outn vdd vss iref
 rinp inp vss 1meg
 rinn inn vss 1meg
-rload vdd vss {vdd / (supply_ma * 1e-3 - 20u)}
+* the op draws supply_ma and the extra of its start-up case, known by the
+* case's parameters: case 3 holds the outputs and case 2 has the slow ramp
+rload vdd vss {vdd / ((supply_ma + (held > 0.5 ? extra3_ma : (ramp > 10u ? extra2_ma : extra1_ma))) * 1e-3 - 20u)}
 
 eoutp outp_fixed vss vdd vss 0.5
 eoutn outn_fixed vss vdd vss 0.5

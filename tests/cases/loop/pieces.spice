@@ -51,11 +51,13 @@ XMk1 y1__c2 vcmfb__d1 vss vss sg13_lv_nmos w=1u cg=0.1p
 XMn2 outp__a3 vbnc y2__c1 vss sg13_lv_nmos w=20u
 XMk2 y2__c2 vcmfb__d2 vss vss sg13_lv_nmos w=1u cg=0.1p
 * one finger of a cascode and one of a sink with their ends the other way
-* round, as an extraction may name them, too narrow to change the loop
-XMn1b y1__c1 vbnc outn__a3 vss sg13_lv_nmos w=1p
+* round, as an extraction may name them, too narrow to change the loop; the
+* cascode finger on its own piece of outn
+XMn1b y1__c1 vbnc outn__a4 vss sg13_lv_nmos w=1p
 XMk1b vss vcmfb__d1 y1__c2 vss sg13_lv_nmos w=1p
 rw9 outn outn__a3 10m
 rw10 outp outp__a3 10m
+rw15 outn outn__a4 10m
 rw11 y1__c1 y1__c2 10m
 rw12 y2__c1 y2__c2 10m
 rw13 vcmfb vcmfb__d1 10m

@@ -1,0 +1,2 @@
+* no Newton op, so ngspice reaches the op by gmin stepping
+.options noopiter

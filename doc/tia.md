@@ -81,15 +81,23 @@ A sizing took 9.5 to 12.7 s after the tables loaded in 2.4 to 2.8 s, in three ru
 | idd_ma | 3 max | 2.725 | 2.559 | 2.672 | 2.803 | 2.885 |
 | gm_half_ms | | 34.4 | 40.2 | 25.0 | 45.1 | 28.7 |
 
-The loop bench withholds the common-mode figure at every corner, and prints the differential one. The return ratio of the common-mode loop, broken at the sink gates, is negative at 1 kHz (28.7 dB at -180 deg at tt, crossing 0 dB once at 14.2 MHz at -113 deg). With the common-mode feedback broken, a second common-mode loop through RF and the tails has a gain above one: a rise of the output common mode lifts the inputs and the tails, and the mirrored tail's extra current reaches the outputs three times over while the direct tail's takes it back only twice. Broken at the sink gates, the loop therefore has a pole in the right half plane, and its crossing alone does not give a margin. Three other runs of 2026-12-20 show that the closed loop is stable:
+### Common-mode loop
+
+benches/tia/loop.tcl breaks the common-mode loop at the drains of the output cascodes, Mc1 and Mn1 on outn and Mc2 and Mn2 on outp, and injects Tian's probe in phase on both outputs. Both common-mode loops pass there: the CMFB through the sinks Mk1 and Mk2, and a second loop through RF, the inputs and the tails, which reaches the outputs through Mc1 and Mc2. A rise of the output common mode lifts the inputs and the tails, and the mirrored tail's extra current reaches the outputs three times over while the direct tail's takes it back only twice, so with the CMFB open that second loop has a gain above one. Broken at the sink gates, where the bench broke it before, the return ratio therefore had a right-half-plane pole and was negative at 1 kHz (28.7 dB at -180 deg at tt), and its crossing gave no margin. At the drains the cascodes act as current sources, so the probe sees a high impedance on one side. The bench finds the output cascodes by what they connect (a MOS with one end of its channel on outn or outp), moves every terminal they have on that output to the probe, and runs the common-mode loop on its own copy of the netlist, because the differential loop, broken at RF and Cf as before, must not see the joined drains.
+
+On the extracted netlist the drains of 200 PMOS and 30 NMOS fingers on each output, spread over 118 pieces of the output net, meet at one piece. The choice of piece does not matter: at tt the piece farthest from the other drains moved the margin by 0.01 deg. Runs of 2026-12-21 (benches/tia/loop.tcl with signoff's corner headers) gave:
+
+| Netlist | Gain at 1 kHz (dB) | Phase margin (deg) | Crossing (MHz) | Least margin |
+| --- | --- | --- | --- | --- |
+| schematic | 39.8 to 47.0 | 81.8 to 88.7 | 10.6 to 26.3 | ff_hot_high |
+| extraction of the layout with Csu | 37.3 to 46.0 | 80.4 to 88.4 | 8.0 to 19.1 | ff_hot_high |
+
+tests/loop.test holds the margin at tt on the schematic against a second break: the drains reach their outputs through 1 GH and go to AC ground through 1 F, and 1 A into each output sets the current that they return. That gives 88.7 deg at 15.96 MHz against the bench's 86.1 deg at 16.32 MHz. The test allows 4 deg and 5 %, which twice the loop gain (69.7 deg at 38.6 MHz), half of it (82.6 deg at 7.75 MHz) and its negative all fail. A common-mode step is no measure of this margin: the return ratio's phase dips to -101 deg at 3 MHz and recovers before the crossing, so 2 uA into each output at tt overshoots by 30 % at 35 ns and settles slowly, where a second-order loop with the same crossing and margin would not overshoot. The runs of 2026-12-20 that first showed the closed loop stable are kept below.
 
 | Run | Result |
 | --- | --- |
 | char/probes/tia_cm_step.sp, 20 uA into each output for 2 us at ff_cold_high | the common mode moves 8.1 mV, returns to its operating point and undershoots by 2.2 mV |
 | the common-mode loop through RF probed with the CMFB open for AC only (1 GH and 1 F at the sink gates), tt | return ratio -6.93 at 1 kHz, one crossing at 1.04 MHz, one clockwise encirclement of -1: exactly one right-half-plane pole with the CMFB broken, which the sink-gate return ratio's one anticlockwise encirclement removes |
-| both common-mode loops broken together at the output drains, five corners | 39.8 to 47.0 dB at 1 kHz and 81.8 to 88.7 deg of phase margin (81.8 deg at ff_hot_high) |
-
-Casmire architecture (section Benches) names the sink gates as the break, so tia:spec:cm_phase_margin stays open until a break at the output drains has been reviewed.
 
 ## Predicted against simulated
 
@@ -157,7 +165,7 @@ A row is a line of generated units with their gates joined (conn_gates 1), sourc
 
 ### Matching
 
-The units of a matched group are dealt over its rows, and in each row they are interleaved and mirrored about the middle. A device with an even number of units in a row therefore has its centroid at the centre of that row, and the second row of a two-row group is the first one reversed. Of the devices with an odd count the first listed takes the middle. The generator prints the worst centroid of each group.
+The units of a matched group are dealt over its rows, and in each row they are interleaved and mirrored about the middle. A device with an even number of units in a row therefore has its centroid at the centre of that row, and the second row of a two-row group is the first one reversed. Of the devices with an odd count the first listed takes the middle. The generator prints the worst centroid of each group, and the table gives those of `make layout` of 2026-12-21 (with Csu, which moved no centroid).
 
 | Group | Devices | Units | Worst centroid (um from the centre) |
 | --- | --- | --- | --- |
@@ -217,10 +225,10 @@ signoff/tia.toml runs the benches of benches/tia at the five locked corners, eac
 | noise | noise.sp | .noise of v(inp,inn) with the same current source as input, at 10 MHz | vn_10m_nv (open-circuit voltage at the port) | noise_10m |
 | supply | supply.sp | op | idd_ma (vdd current, which includes iref because its source hangs from vdd) | supply_current |
 | startup | startup.tcl (command bench) running startup.sp once for each case | three start-up cases, below | started, settle_us, idd_op_ma, cases_run_again and the per-case figures | starts |
-| loop | loop.tcl (command bench) | Tian's probe at the RF and Cf output terminals and at the sink gates | dc_gain_db, pm_deg, ugf_mhz; cm_pm_deg only where the common-mode return ratio is positive at 1 kHz | dc_gain, phase_margin, cm_phase_margin |
+| loop | loop.tcl (command bench) | Tian's probe at the RF and Cf output terminals, and in phase at the drains of the output cascodes (section Common-mode loop) | dc_gain_db, pm_deg, ugf_mhz, cm_dc_gain_db, cm_pm_deg, cm_ugf_mhz; a loop whose return ratio is not positive at 1 kHz has its figures withheld | dc_gain, phase_margin, cm_phase_margin |
 | offset | offset.sp | op with the inputs open, 40 mismatch samples at tt with fixed seeds | vos_mv, the differential output, which equals the input offset | offset_3sigma (stretch) |
 
-Every row is met on the extracted block except cm_phase_margin, which is not measured (above). The run of `signoff run signoff/tia.toml` on 2026-12-21 on the layout with Csu gave the figures below, which equal those of the run on the layout without it (577.0 um x 507.7 um) to the digits shown, except the phase margin at ss_cold_low and ff_hot_high (63.8 and 56.4 deg before). Its startup bench stopped with too small a step in case 2 at ss_cold_low, the stop that made the bench run such a case again (section Start-up), and the start-up figures are in that section.
+The run of `signoff run signoff/tia.toml` on 2026-12-21 on the layout with Csu gave the figures below, which equal those of the run on the layout without it (577.0 um x 507.7 um) to the digits shown, except the phase margin at ss_cold_low and ff_hot_high (63.8 and 56.4 deg before). In that run the loop bench still broke the common-mode loop at the sink gates and withheld its figures, and the startup bench stopped with too small a step in case 2 at ss_cold_low, the stop that made the bench run such a case again. The figures of both benches as they are now come from their own runs (sections Common-mode loop and Start-up). model_zin has no model yet.
 
 | Figure | Limit | tt | ss_cold_low | ss_hot_low | ff_cold_high | ff_hot_high |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -243,7 +251,7 @@ Against the schematic (section Simulated figures) the binding corners moved as f
 | supply_current | ff_hot_high | 2.885 mA | 2.974 mA |
 | offset_3sigma (stretch) | tt | -2.06 to +1.99 mV | +1.06 to +2.51 mV |
 
-The noise study of this layout (section Layout) split the extra noise by cause: the route from the pins to the gates, and the wire resistance of x1, x2, p1, p2 and the tails, which lowers the loop gain at 10 MHz and so raises Zin there. The lower DC gain, the higher supply current and the offset of +1.78 mV (mean of the 40 samples, sigma 0.24 mV) were not traced to a cause. The sigma is about a third of the schematic's 0.68 mV, because the extracted netlist gives each finger its own mismatch. tests/offset.test holds the offset bench against a known input offset without mismatch: 2 mV in series with one input moves vos_mv by 1.998 mV, with the sign of the side it is on.
+The noise study of this layout (section Layout) split the extra noise by cause: the route from the pins to the gates, and the wire resistance of x1, x2, p1, p2 and the tails, which lowers the loop gain at 10 MHz and so raises Zin there. The lower DC gain, the higher supply current and the offset of +1.78 mV (mean of the 40 samples, sigma 0.24 mV) were not traced to a cause. The sigma is about a third of the schematic's 0.68 mV, because the extracted netlist gives each finger its own mismatch. tests/offset.test holds the offset bench against a known input offset without mismatch: 2 mV in series with one input moves vos_mv by 1.998 mV, with the sign of the side it is on. The offset bench also prints idd_ma and out_cm_v from its operating point, and a sample outside 1 to 5 mA or 0.3 to 0.9 V prints an error line instead of vos_mv, so that signoff voids the run rather than count an offset read off the zero-current state. On the schematic the live operating point draws 2.56 to 2.88 mA with its outputs at 0.48 to 0.70 V at the five corners, the zero-current state 0.25 mA with its outputs below 0.1 V, and the 40 samples at tt stay within 2.65 to 2.79 mA and 0.60 to 0.63 V (signoff sim with --schematic, 2026-12-21). Every bench run through casmire/bench.tcl (`make benches` and the unit tests) fails when an operating point converged only through ngspice's transient fallback, as the prediction proof does.
 
 ### Start-up
 
