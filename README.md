@@ -41,4 +41,4 @@ signoff/tia.toml includes signoff/tia.limits.toml, the project's copy of the loc
 
 ## Design documents
 
-Casmire architecture describes the blocks, the tool and the flow, and the statement of work gives the client's requirements. doc/design_review.rst holds the project's table of the faults found in that architecture and what covers each of them, doc/tia.md describes the TIA and doc/tia_pair.md its input array.
+Casmire architecture describes the blocks, the tool and the flow, and the statement of work gives the client's requirements. doc/design_review.rst holds the project's table of the faults found in that architecture and what covers each of them, doc/tia.md describes the TIA and doc/tia_pair.md its input array. doc/ci.md gives the stages of CI, the cores each stage uses and their times on two and eight cores.
