@@ -2,7 +2,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 JOBS ?= $(shell nproc)
 XSCHEM := xschem -n -s -q -x -r --rcfile design/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all tables sizing sizing-install netlists layout geometry op predict benches test bench check signoff
+.PHONY: all tables sizing sizing-install netlists layout geometry op predict benches trace offset-hand test bench check signoff
 
 all: tables sizing netlists layout
 
@@ -78,6 +78,15 @@ predict: netlists
 
 benches: netlists
 	tclsh benches/tia/run_benches.tcl
+
+# the layout's cost split by net group; signoff sim leaves the extracted
+# netlist that the trace copies without the wiring of each group
+trace: netlists layout
+	signoff sim signoff/tia.toml supply --corner tt
+	tclsh benches/tia/trace.tcl -netlist build/signoff/tia.sim.supply/spec/supply/tt/cells.spice
+
+offset-hand: netlists
+	tclsh benches/tia/offset_hand.tcl
 
 signoff:
 	signoff run signoff/tia.toml

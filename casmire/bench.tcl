@@ -11,7 +11,7 @@ namespace eval ::casmire::bench {
 }
 
 # the lines that put a deck at one locked corner, as signoff does
-proc ::casmire::bench::header {corner netlists} {
+proc ::casmire::bench::header {corner netlists {extra {}}} {
     variable libraries
     set lines {}
     foreach {kind file sections} $libraries {
@@ -25,7 +25,7 @@ proc ::casmire::bench::header {corner netlists} {
     }
     lappend lines ".param vdd=[dict get $corner vdd]"
     dict for {name value} [dict get $corner params] { lappend lines ".param $name=$value" }
-    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".temp [dict get $corner temp]" {*}$extra
     return [join $lines \n]
 }
 
@@ -60,9 +60,10 @@ proc ::casmire::bench::shown {path} {
     return $path
 }
 
-# the deck at one corner, with lines added at the end of its control block;
-# the result holds the deck and corner, so that a missing figure can name them
-proc ::casmire::bench::run {deck corner netlists folder {added {}}} {
+# the deck at one corner, with lines added at the end of its control block
+# and to its header; the result holds the deck and corner, so that a missing
+# figure can name them
+proc ::casmire::bench::run {deck corner netlists folder {added {}} {extra {}}} {
     if {![file exists $deck]} { error "deck $deck is missing" }
     set fid [open $deck]
     set lines [split [read $fid] \n]
@@ -79,7 +80,7 @@ proc ::casmire::bench::run {deck corner netlists folder {added {}}} {
         set lines [linsert $lines $end {*}$added]
     }
     file mkdir $folder
-    set text "[lindex $lines 0]\n[header $corner $netlists]\n[join [lrange $lines 1 end] \n]"
+    set text "[lindex $lines 0]\n[header $corner $netlists $extra]\n[join [lrange $lines 1 end] \n]"
     set fid [open [file join $folder deck.sp] w]
     puts $fid $text
     close $fid
@@ -132,13 +133,13 @@ proc ::casmire::bench::ngspice {folder deck} {
 }
 
 # a command bench at one corner, with the header and netlist that signoff
-# would give it; the result has the form of a deck's
-proc ::casmire::bench::command {script corner netlist folder} {
+# would give it and extra header lines; the result has the form of a deck's
+proc ::casmire::bench::command {script corner netlist folder {extra {}}} {
     if {![file exists $script]} { error "command bench $script is missing" }
     file mkdir $folder
     set header [file join $folder header.spice]
     set fid [open $header w]
-    puts $fid [header $corner {}]
+    puts $fid [header $corner {} $extra]
     close $fid
     set start [clock seconds]
     set status [catch {exec [info nameofexecutable] $script -netlist $netlist -header $header -dir $folder 2>@1} output]

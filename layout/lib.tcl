@@ -314,7 +314,7 @@ proc ::layout::fit_tracks {room sources drains source_width track_width track_sp
 
 # Rows are lists of device names, bottom row first, with "dummy" at the row
 # ends. A named device is one unit of its own kit cell (units names its
-# parameters) in each row it appears in, and every unit must have the same
+# parameters) each time it appears in a row, and every unit must have the same
 # finger width and length. All units of a row share horizontal Metal3 tracks
 # over the diffusion (one for each source net on the even strips, one for
 # each drain on the odd strips), and the gates reach a Metal3 bus over the
@@ -355,6 +355,7 @@ proc ::layout::common_centroid {rows nets options} {
         set x $margin
         set row_devices {}
         set count 0
+        set seen [dict create]
         foreach device $row {
             incr count
             if {$device eq "dummy"} {
@@ -362,7 +363,10 @@ proc ::layout::common_centroid {rows nets options} {
             } else {
                 if {![dict exists $nets $device]} { error "device $device has no nets" }
                 if {![dict exists $unit_params $device]} { error "device $device has no unit parameters" }
-                set info [place_device ${device}_$row_index sg13_lv_nmos [dict get $unit_params $device] $x $y]
+                dict incr seen $device
+                set name ${device}_$row_index
+                if {[dict get $seen $device] > 1} { append name _[dict get $seen $device] }
+                set info [place_device $name sg13_lv_nmos [dict get $unit_params $device] $x $y]
             }
             dict set info role $device
             lappend row_devices $info
@@ -449,14 +453,20 @@ proc ::layout::common_centroid {rows nets options} {
         foreach x [list $x1 $x2] {
             rect metal4 $x $bottom [expr {$x + $width}] $top
             dict lappend columns $net [list $x $bottom [expr {$x + $width}] $top]
+            # two cuts side by side where the column is wide enough, because
+            # a single via3 is 9 ohm in the path of a drain or tail
+            set places [expr {$width >= 0.9 ? [list [expr {$x + $width / 4.0}] [expr {$x + 3.0 * $width / 4.0}]] \
+                : [list [expr {$x + $width / 2.0}]]}]
             foreach line $lines {
                 lassign $line line_net y line_width
                 if {$line_net ne $net} continue
-                if {$line_width >= 0.66} {
-                    via via3 [expr {$x + $width / 2.0}] [expr {$y - 0.22}]
-                    via via3 [expr {$x + $width / 2.0}] [expr {$y + 0.22}]
-                } else {
-                    via via3 [expr {$x + $width / 2.0}] $y
+                foreach place $places {
+                    if {$line_width >= 0.66} {
+                        via via3 $place [expr {$y - 0.22}]
+                        via via3 $place [expr {$y + 0.22}]
+                    } else {
+                        via via3 $place $y
+                    }
                 }
             }
         }
@@ -676,10 +686,14 @@ proc ::layout::device_row {type units nets options} {
         error "row [dict get $options name]: $fitted"
     }
     lassign $fitted source_width track_width track_space needed
-    # room left over widens the source tracks, which carry the row's current
+    # Room left over widens every track alike. The drains of the tails and
+    # mirrors carry as much current as a rail, and the rails also have the
+    # grid of the top cell.
     set spare [expr {$room - $needed}]
     if {$spare > 0.01} {
-        set source_width [expr {$source_width + floor($spare / $sources / 0.005) * 0.005}]
+        set add [expr {floor($spare / ($sources + $drains) / 0.005) * 0.005}]
+        set source_width [expr {$source_width + $add}]
+        set track_width [expr {$track_width + $add}]
         set needed [expr {$sources * $source_width + $drains * $track_width + ($sources + $drains - 1) * $track_space}]
     }
     set track_y [expr {ceil(($upper + $lower - $needed) / 2.0 / 0.005) * 0.005}]

@@ -75,10 +75,16 @@ set cap_nets {
 }
 set slabs {{C2} {C3 C4 Cf1 Cf2 Cs1 Cs2 C1 Csu}}
 
+# signal nets joined between the rows of each well over the rail grid
+set ladders {
+    vss {taila tailb y1 y2}
+    vdd {x1 x2 p1 p2 d1b d2b}
+}
+
 # channel columns, widest first
 set channel_nets {
-    vss 6.0 vdd 6.0 outp 2.0 outn 2.0 inp 3.0 inn 3.0 taila 1.5 tailb 1.5
-    x1 1.5 x2 1.5 d1b 1.0 d2b 1.0 p1 1.0 p2 1.0 y1 1.0 y2 1.0 iref 1.0
+    vss 10.0 vdd 10.0 outp 4.0 outn 4.0 inp 3.0 inn 3.0 taila 6.0 tailb 6.0
+    x1 6.0 x2 6.0 d1b 2.5 d2b 2.5 p1 2.5 p2 2.5 y1 1.0 y2 1.0 iref 1.0
     vbpc 1.0 vbp 1.0 vbnc 1.0 vcm 1.0 vcmfb 1.0 vsense 1.0 cma 1.0 cmb 1.0
     ctail 1.0 vr 1.0 su 1.0 qm 1.0
 }
@@ -398,7 +404,98 @@ proc capacitor_slab {sizes slab columns x y} {
         }
         incr index
     }
-    return [dict create top $top units $units end [expr {$cursor - $space - $enclosure}] bottom $y]
+    return [dict create top $top units $units end [expr {$cursor - $space - $enclosure}] bottom $y plates $plates_y]
+}
+
+# rail grid and ladders
+
+# Over the rows of one well, Metal4 straps run across the rows and meet
+# each row's rail track through via3, and Metal5 straps along the rows join
+# them to the rail's channel column and far column, so no row end sits tens
+# of millivolts off the rail. Narrower Metal4 ladders join the tracks of a
+# signal net in different rows next to the devices instead of through the
+# channel.
+proc rail_grid {rail rows columns far ladders} {
+    set pitch 30.0
+    set rail_width 3.0
+    set ladder_width 1.2
+    set ladder_space 1.0
+    set m5_width 10.0
+    set m5_space 4.0
+
+    set start 1e9
+    set finish -1e9
+    set bottom 1e9
+    set top -1e9
+    foreach row $rows {
+        lassign [dict get $row bbox] x1 y1 x2 y2
+        set start [expr {min($start, $x1)}]
+        set finish [expr {max($finish, $x2)}]
+        set bottom [expr {min($bottom, $y1)}]
+        set top [expr {max($top, $y2)}]
+    }
+    set slot [expr {$rail_width + [llength $ladders] * ($ladder_space + $ladder_width) + $ladder_space}]
+    if {$slot > $pitch} { error "grid of $rail: [llength $ladders] ladders do not fit a pitch of $pitch um" }
+
+    # straps and their vias where a row has the strap's net under it
+    set straps {}
+    for {set x [expr {$start + 8.0}]} {$x + $slot < $finish - 2.0} {set x [expr {$x + $pitch}]} {
+        set offset 0.0
+        foreach net [concat [list $rail] $ladders] {
+            set width [expr {$net eq $rail ? $rail_width : $ladder_width}]
+            set x1 [layout::snap [expr {$x + $offset}]]
+            set x2 [layout::snap [expr {$x1 + $width}]]
+            set offset [expr {$offset + $width + $ladder_space}]
+            set low 1e9
+            set high -1e9
+            set hits {}
+            foreach row $rows {
+                lassign [dict get $row bbox] rx1 ry1 rx2 ry2
+                if {$x2 > $rx2 - 1.0} continue
+                foreach line [dict get $row lines] {
+                    lassign $line name middle line_width
+                    if {$name ne $net} continue
+                    lappend hits [list [expr {$middle - $line_width / 2.0}] [expr {$middle + $line_width / 2.0}]]
+                    set low [expr {min($low, $middle - $line_width / 2.0)}]
+                    set high [expr {max($high, $middle + $line_width / 2.0)}]
+                }
+            }
+            if {$net eq $rail} {
+                set low $bottom
+                set high $top
+            } elseif {[llength $hits] < 2} {
+                continue
+            }
+            layout::rect metal4 $x1 $low $x2 $high
+            foreach hit $hits {
+                lassign $hit y1 y2
+                layout::via_area via3 $x1 $y1 $x2 $y2
+            }
+            if {$net eq $rail} { lappend straps [list $x1 $x2] }
+        }
+    }
+
+    # Metal5 along the rows, onto the channel column, the straps and the far column
+    lassign [dict get $columns $rail] cx1 cx2
+    lassign $far fx1 fx2 fy1 fy2
+    set count [expr {max(1, int(($top - $bottom + $m5_space) / ($m5_width + $m5_space)))}]
+    set width [expr {min($m5_width, ($top - $bottom - ($count - 1) * $m5_space) / $count)}]
+    set bands {}
+    for {set index 0} {$index < $count} {incr index} {
+        set y1 [layout::snap [expr {$bottom + $index * ($width + $m5_space)}]]
+        set y2 [layout::snap [expr {$y1 + $width}]]
+        lappend bands [list $y1 $y2]
+        layout::rect metal5 $cx1 $y1 $fx2 $y2
+        layout::via_area via4 $cx1 $y1 $cx2 $y2
+        foreach strap $straps {
+            lassign $strap x1 x2
+            layout::via_area via4 $x1 $y1 $x2 $y2
+        }
+        set low [expr {max($y1, $fy1)}]
+        set high [expr {min($y2, $fy2)}]
+        if {$high - $low > 0.5} { layout::via_area via4 $fx1 $low $fx2 $high }
+    }
+    return [dict create straps [llength $straps] bands $bands]
 }
 
 # top cell
@@ -465,7 +562,32 @@ proc build_tia {} {
     layout::rect metal1 [lindex [dict get $columns vss] 0] [expr {$ring_bottom - 0.15}] \
         [expr {$rx1 + $dx + 0.3}] [expr {$ring_bottom + 0.15}]
     layout::stack_to_metal4 [dict get $columns vss] $ring_bottom
-    set y [expr {$ry2 + $dy + $region_space}]
+    set y [expr {$ry2 + $dy + 1.0}]
+
+    # The tracks of the array also reach the channel from its right-hand
+    # columns, over TopMetal1 lines above the ring, so the drains and tails
+    # are fed from both ends of the array. Each end lands on a Metal5 pad.
+    set line_height 2.4
+    foreach net {taila tailb d1a d2a d1b d2b} {
+        lassign [lindex [dict get $pair columns $net] end] px1 py1 px2 py2
+        set px1 [expr {$px1 + $dx}]
+        set px2 [expr {$px2 + $dx}]
+        set top [expr {$py2 + $dy}]
+        set y2 [expr {$y + $line_height}]
+        lassign [dict get $columns $net] cx1 cx2
+        set pad_end [expr {$px1 + 3.0}]
+        layout::rect metal4 $px1 $top $px2 $y2
+        layout::rect metal5 $px1 $y $pad_end $y2
+        layout::via_area via4 $px1 $y $px2 $y2
+        layout::rect metal5 $cx1 $y $cx2 $y2
+        layout::via_area via4 $cx1 $y $cx2 $y2
+        layout::rect metal6 $cx1 $y $pad_end $y2
+        foreach {x1 x2} [list $cx1 $cx2 $px1 $pad_end] {
+            layout::rect via5 [expr {$x1 + 0.5}] [expr {$y + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
+        }
+        set y [expr {$y2 + 1.8}]
+    }
+    set y [expr {$y + $region_space}]
     set right [expr {$rx2 + $dx}]
 
     # resistors next to the array, so that the input pins lie near the gates
@@ -476,6 +598,7 @@ proc build_tia {} {
     set options [dict create gap 0.6 track_width 0.5 track_space 0.3 source_width 1.0 \
         columns $columns x $rows_x]
     set rails {}
+    set region_rows [dict create]
     set well_bottom ""
     set count 0
     foreach group $groups {
@@ -495,6 +618,7 @@ proc build_tia {} {
             set row [layout::device_row $type $units $devices [dict merge $options [dict create \
                 name $name$index y $y top_gates $top_gates bottom_gates $bottom_gates rail $rail x $start]]]
             lappend rails $rail [dict get $row lines] [lindex [dict get $row bbox] 2]
+            dict lappend region_rows $rail [dict create lines [dict get $row lines] bbox [dict get $row bbox]]
             lappend placed {*}[dict get $row units]
             set right [expr {max($right, [lindex [dict get $row bbox] 2])}]
             set y [expr {[dict get $row top] + $row_space}]
@@ -516,6 +640,7 @@ proc build_tia {} {
 
     # far rails
     set far_x [expr {max($right, $nx2 + 0.6) + 3.0}]
+    set far_columns [dict create]
     foreach rail {vss vdd} {
         set low 1e9
         set high -1e9
@@ -532,24 +657,57 @@ proc build_tia {} {
                 set high [expr {max($high, $middle + 1.0)}]
             }
         }
-        if {$low < $high} { layout::rect metal4 $far_x $low [expr {$far_x + 3.0}] $high }
+        if {$low >= $high} { error "no row on $rail for its far column" }
+        layout::rect metal4 $far_x $low [expr {$far_x + 3.0}] $high
+        dict set far_columns $rail [list $far_x [expr {$far_x + 3.0}] $low $high]
         set far_x [expr {$far_x + 4.0}]
+    }
+
+    set grid_bands [dict create]
+    foreach {rail ladders} $::ladders {
+        set grid [rail_grid $rail [dict get $region_rows $rail] $columns [dict get $far_columns $rail] $ladders]
+        dict set grid_bands $rail [dict get $grid bands]
+        puts "tia: $rail grid of [dict get $grid straps] straps, ladders on [join $ladders {, }]"
     }
 
     # passives
     set units 0
+    set vdd_pads {}
     foreach slab $slabs {
         set placed [capacitor_slab $sizes $slab $columns $rows_x $y]
+        lappend vdd_pads [list [expr {[dict get $placed plates] + 1.0}] [expr {[dict get $placed top] - 1.0}]]
         incr units [dict get $placed units]
         set y [expr {[dict get $placed top] + $region_space}]
         set right [expr {max($right, [dict get $placed end])}]
     }
 
-    # channel columns
+    # channel columns; no other net has Metal5 over the leftmost column, so
+    # vss gets a second layer along its whole length
     dict for {net column} $columns {
         if {$net in {d1a d2a}} continue
         lassign $column x1 x2
         layout::rect metal4 $x1 $bottom $x2 $y
+    }
+    if {[lindex $channel_nets 0] ne "vss"} { error "vss must be the leftmost channel column" }
+    lassign [dict get $columns vss] x1 x2
+    layout::rect metal5 $x1 $bottom $x2 $y
+    layout::via_area via4 $x1 $bottom $x2 $y
+
+    # TopMetal1 over the vss and vdd columns from the pins down to the rows.
+    # The vdd column meets it through Metal5 pads where no vss strip crosses
+    # it: in the PMOS rows' grid, beside each capacitor slab and at the pin.
+    lassign [dict get $columns vss] x1 x2
+    layout::rect metal6 [expr {$x1 + 1.0}] $bottom [expr {$x2 - 1.0}] $y
+    layout::rect via5 [expr {$x1 + 1.5}] [expr {$bottom + 0.5}] [expr {$x2 - 1.5}] [expr {$y - 0.5}]
+    lassign [dict get $columns vdd] x1 x2
+    layout::rect metal6 [expr {$x1 + 1.0}] $well_bottom [expr {$x2 - 1.0}] $y
+    lappend vdd_pads [list [expr {$y - 2.0}] $y]
+    foreach pad [concat [dict get $grid_bands vdd] $vdd_pads] {
+        lassign $pad y1 y2
+        if {$y2 - $y1 < 2.0} continue
+        layout::rect metal5 $x1 $y1 $x2 $y2
+        layout::via_area via4 $x1 $y1 $x2 $y2
+        layout::rect via5 [expr {$x1 + 1.5}] [expr {$y1 + 0.5}] [expr {$x2 - 1.5}] [expr {$y2 - 0.5}]
     }
 
     # net names on the columns, ports on their own pins

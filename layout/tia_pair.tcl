@@ -4,7 +4,7 @@ if {![info exists ::pair_sizing]} { set ::pair_sizing [file join $pair_root desi
 
 # The direct halves (M1a, M2a) and the mirrored halves (M1b, M2b) may differ
 # in finger count, but the array needs one length and one finger width.
-proc pair_sizes {path rows} {
+proc pair_sizes {path units} {
     set sizes [layout::read_sizes $path]
     foreach name {M1a M1b M2a M2b} {
         set size($name) [layout::mos_size $sizes $name $path]
@@ -32,7 +32,7 @@ proc pair_sizes {path rows} {
 
     foreach name {M1a M1b} {
         set fingers [dict get $size($name) ng]
-        if {$fingers % $rows} { error "$name fingers ($fingers) must split evenly over $rows rows" }
+        if {$fingers % $units} { error "$name fingers ($fingers) must split evenly over $units units" }
     }
     set finger_width [dict get $size(M1a) finger]
     if {$finger_width < 1.0 - 1e-9 || abs($finger_width * 100 - round($finger_width * 100)) > 1e-6} {
@@ -42,9 +42,19 @@ proc pair_sizes {path rows} {
         direct_fingers [dict get $size(M1a) ng] mirrored_fingers [dict get $size(M1b) ng]]
 }
 
+# Each row is mirrored about its middle, and the second row swaps the two
+# halves of each pair, so M1a and M2a, and M1b and M2b, take the same places
+# over the two rows. A drop along the tail tracks, which is not a linear
+# gradient, then reaches both halves of a pair alike.
+set pair_pattern {
+    {dummy M1a M2a M1b M2b M2b M1b M2a M1a M1a M2a M1b M2b M2b M1b M2a M1a dummy}
+    {dummy M2a M1a M2b M1b M1b M2b M1a M2a M2a M1a M2b M1b M1b M2b M1a M2a dummy}
+}
+
 proc build_pair {} {
-    set rows 2
-    set size [pair_sizes $::pair_sizing $rows]
+    set rows [llength $::pair_pattern]
+    set per_row [llength [lsearch -all -exact [lindex $::pair_pattern 0] M1a]]
+    set size [pair_sizes $::pair_sizing [expr {$rows * $per_row}]]
     dict with size {}
 
     set ring_diff_width 0.40
@@ -56,21 +66,18 @@ proc build_pair {} {
     load tia_pair
     snap internal
 
-    set direct [list w $finger_width l $length nf [expr {$direct_fingers / $rows}] conn_gates 1 guard 0]
-    set mirrored [list w $finger_width l $length nf [expr {$mirrored_fingers / $rows}] conn_gates 1 guard 0]
+    set units_per_device [expr {$rows * $per_row}]
+    set direct [list w $finger_width l $length nf [expr {$direct_fingers / $units_per_device}] conn_gates 1 guard 0]
+    set mirrored [list w $finger_width l $length nf [expr {$mirrored_fingers / $units_per_device}] conn_gates 1 guard 0]
     set units [dict create M1a $direct M2a $direct M1b $mirrored M2b $mirrored]
     set dummy [list w $finger_width l $length nf 2 conn_gates 1 guard 0]
     set nets [dict create \
         M1a {gate inp drain d1a source taila} M1b {gate inp drain d1b source tailb} \
         M2a {gate inn drain d2a source taila} M2b {gate inn drain d2b source tailb}]
-    set pattern {
-        {dummy M1a M1b M2a M2b dummy}
-        {dummy M2b M2a M1b M1a dummy}
-    }
     set options [dict create units $units dummy $dummy gap 0.6 row_gap 1.2 \
-        track_width 0.5 track_space 0.3 column_width 0.5 column_space 0.4 \
+        track_width 0.5 track_space 0.3 column_width 1.0 column_space 0.4 \
         source_width 1.0 gate_nets {inp inn}]
-    set array [layout::common_centroid $pattern $nets $options]
+    set array [layout::common_centroid $::pair_pattern $nets $options]
 
     # common centroid
     lassign [layout::check_centroid [dict get $array units] 0.005] worst distance

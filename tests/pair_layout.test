@@ -71,11 +71,11 @@ test pair-equal {four equal halves build} -body {
 } -match glob -result {0 {{tia_pair: worst centroid *, 0.000 um from the centre} {tia_pair: * 64 and 64 fingers of 5.00 um at L = 0.26 um}} 1}
 
 test pair-narrowest {fingers of 2.8 um shrink the six tracks to their minimums and build} -body {
-    generate [halves {235.2 84} {134.4 48}]
-} -match glob -result {0 {* {tia_pair: * 84 and 48 fingers of 2.80 um at L = 0.26 um}} 1}
+    generate [halves {246.4 88} {134.4 48}]
+} -match glob -result {0 {* {tia_pair: * 88 and 48 fingers of 2.80 um at L = 0.26 um}} 1}
 
 test pair-too-narrow {fingers of 2.7 um leave too little strip for six tracks} -body {
-    generate [halves {226.8 84} {129.6 48}]
+    generate [halves {237.6 88} {129.6 48}]
 } -result {1 {{tia_pair: fingers too narrow for 6 tracks: 2.33 um of strip, 2.40 um needed}} 0}
 
 test pair-narrow {fingers of 2.5 um shrink the six tracks and still build} -body {
@@ -100,13 +100,17 @@ test pair-off-grid {a finger of 5.005 um is refused} -body {
     generate [halves {320.32 64} {320.32 64}]
 } -result {1 {{tia_pair: finger width 5.005 um must be 1 um or more and a multiple of 10 nm}} 0}
 
-test pair-odd-direct {63 fingers of the direct halves do not split over two rows} -body {
+test pair-odd-direct {63 fingers of the direct halves do not split over eight units} -body {
     generate [halves {315 63} {480 96}]
-} -result {1 {{tia_pair: M1a fingers (63) must split evenly over 2 rows}} 0}
+} -result {1 {{tia_pair: M1a fingers (63) must split evenly over 8 units}} 0}
 
-test pair-odd-mirrored {95 fingers of the mirrored halves do not split over two rows} -body {
+test pair-four-units-direct {68 fingers of the direct halves split over four units but not over eight} -body {
+    generate [halves {340 68} {480 96}]
+} -result {1 {{tia_pair: M1a fingers (68) must split evenly over 8 units}} 0}
+
+test pair-odd-mirrored {95 fingers of the mirrored halves do not split over eight units} -body {
     generate [halves {840 168} {475 95}]
-} -result {1 {{tia_pair: M1b fingers (95) must split evenly over 2 rows}} 0}
+} -result {1 {{tia_pair: M1b fingers (95) must split evenly over 8 units}} 0}
 
 test pair-two-lengths {direct and mirrored halves at two lengths are refused} -body {
     set text [halves {840 168} {480 96}]

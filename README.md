@@ -17,6 +17,8 @@ The device tables are built from ngspice sweeps of the kit's models and read by 
 | `make predict` | Runs `bin/casmire predict tia`, which looks up every MOS of design/tia/sizing.tcl in the tables and compares ID, gm and gds with an ngspice op at the five locked corners (doc/tia.md); `make check` runs it after the build |
 | `make benches` | Simulates the sized TIA (Zin, noise, supply, loop gain, transconductance) at the five locked corners into build/benches/tia/figures.tcl; `tclsh benches/tia/compare.tcl` then holds the tool's predictions against them |
 | `make layout` | Draws tia_pair and tia through Magic into build/mag/ and writes build/gds/tia_pair.gds and build/gds/tia.gds (the latter with EXTBlock added); the log prints each matched group's worst centroid, the input route resistances and the outline |
+| `make trace` | Runs `signoff sim` for the supply bench at tt, which extracts the layout, then benches/tia/trace.tcl, which splits the extraction's cost on Zin, gain, phase margin, supply and offset by net group into build/trace/tia/trace.txt (doc/tia.md, section Layout cost) |
+| `make offset-hand` | Computes the TIA's offset sigma at tt by hand from the schematic's op and the kit's mismatch parameters (doc/tia.md, section Offset by hand) |
 | `make geometry` | Runs layout/check_guard.tcl on tia_pair, on the input array's ring as placed in tia, and on the n-tap ring of the PMOS well |
 | `make check` | Builds the tables, runs the unit tests, `make`, the prediction proof, the guard-ring checks and `signoff run signoff/tia.toml`, then prints signoff/pending |
 

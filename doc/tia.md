@@ -63,7 +63,7 @@ The search takes every combination of the values in choices.tcl (mirrored-half f
 
 Two of the tool's margins are held in a weaker form, and both stay in signoff/pending under casmire:sizing:tia. The cascode under each mirror diode shares the diode's VSG with it. At the hot corners that VSG is less than both saturation voltages and 100 mV for every mirror size that leaves headroom at ss_hot_low, so Mcb1 and Mcb2 are 36 mV above saturation at ss_hot_low and leave it at ff_hot_high (-68 mV), where the mirror ratio falls at a corner where Zin does not bind. Diode-connected devices cannot leave saturation, but in weak inversion at 125 C the model's vdss comes within 50 mV of their VGS, so they are held only above it.
 
-With the input pair at a quarter of its width the tool predicts 107.5 ohm at ss_hot_low and 105.7 ohm at ff_hot_high, so the fault quarter_input_pair breaks the Zin row in the prediction. The fault run of signoff gives 104.9 ohm at ss_hot_low (section Planted fault quarter_input_pair).
+With the input pair at a quarter of its width the tool predicts 107.5 ohm at ss_hot_low and 105.7 ohm at ff_hot_high, so the fault quarter_input_pair breaks the Zin row in the prediction. On the schematic the fault gives 104.9 ohm at ss_hot_low, and on the extracted layout 107.1 ohm (section Planted fault quarter_input_pair).
 
 A sizing took 9.5 to 12.7 s after the tables loaded in 2.4 to 2.8 s, in three runs of 2026-12-20 on this 8-core machine with other jobs running, against the goal of 10 s.
 
@@ -91,6 +91,7 @@ On the extracted netlist the drains of 200 PMOS and 30 NMOS fingers on each outp
 | --- | --- | --- | --- | --- |
 | schematic | 39.8 to 47.0 | 81.8 to 88.7 | 10.6 to 26.3 | ff_hot_high |
 | extraction of the layout with Csu | 37.3 to 46.0 | 80.4 to 88.4 | 8.0 to 19.1 | ff_hot_high |
+| extraction of the layout with the rail grid (signoff run of 2026-12-21) | 39.4 to 46.7 | 78.6 to 86.3 | 7.8 to 17.4 | ff_hot_high |
 
 tests/loop.test holds the margin at tt on the schematic against a second break: the drains reach their outputs through 1 GH and go to AC ground through 1 F, and 1 A into each output sets the current that they return. That gives 88.7 deg at 15.96 MHz against the bench's 86.1 deg at 16.32 MHz. The test allows 4 deg and 5 %, which twice the loop gain (69.7 deg at 38.6 MHz), half of it (82.6 deg at 7.75 MHz) and its negative all fail. A common-mode step is no measure of this margin: the return ratio's phase dips to -101 deg at 3 MHz and recovers before the crossing, so 2 uA into each output at tt overshoots by 30 % at 35 ns and settles slowly, where a second-order loop with the same crossing and margin would not overshoot. The runs of 2026-12-20 that first showed the closed loop stable are kept below.
 
@@ -149,11 +150,11 @@ The fault swapped_table_columns of signoff/tia.toml remakes the tt NMOS table wi
 
 ## Layout
 
-layout/tia.tcl draws the top cell tia from design/tia/sizing.tcl through the kit's Magic generators, so a new sizing gives a new layout without a hand edit (`make layout`). The cell is 638.0 um x 513.7 um (`make layout` of 2026-12-21, with Csu). Csu widened the lower MIM slab and with it the cell, which was 577.0 um x 507.7 um without it. Every net has a vertical Metal4 column in a channel on the left side, and every row reaches its nets over Metal3 lines that run from the channel to the row's far end. From the bottom up the cell holds:
+layout/tia.tcl draws the top cell tia from design/tia/sizing.tcl through the kit's Magic generators, so a new sizing gives a new layout without a hand edit (`make layout`). The cell is 674.0 um x 539.9 um (`make layout` of 2026-12-21). Every net has a vertical Metal4 column in a channel on the left side, and every row reaches its nets over Metal3 lines that run from the channel to the row's far end. The columns are 10 um wide for vss and vdd, 6 um for taila, tailb, x1 and x2, 4 um for the outputs, 3 um for the inputs, 2.5 um for d1b, d2b, p1 and p2, and 1 um for the bias nets. From the bottom up the cell holds:
 
 | Region | Content |
 | --- | --- |
-| Input array | tia_pair as its own cell (instance xpair) with its p+ guard ring. Two Metal5 straps carry inp and inn from the channel across the array to its Metal4 columns at both ends. |
+| Input array | tia_pair as its own cell (instance xpair) with its p+ guard ring. Two Metal5 straps carry inp and inn from the channel across the array to its Metal4 columns at both ends. Six TopMetal1 lines above the ring join the array's right-hand columns of taila, tailb and the four drains to the channel, so the array's tracks are fed from both ends. |
 | Resistors | RF1, RF2, Rs1, Rs2 and Rv (rppd, `bar 0`). The input pins lie on the Metal1 pads at RF's input ends. Each bent resistor of the schematic (Rs1 and Rs2, b = 3) is drawn as b + 1 straight pieces in series, each a share of the model's effective length. |
 | NMOS rows | tail (2 rows), bias_n, sink, cascode_n, cmfb and start, each over its own p+ tap strip on vss |
 | PMOS region | mirror (2 rows), cascode_diode, cascode_p, load and bias in one n-well with an n+ tap ring on vdd, each row over its own n+ tap strip |
@@ -161,16 +162,20 @@ layout/tia.tcl draws the top cell tia from design/tia/sizing.tcl through the kit
 
 Every MIM unit has the size that sizing.tcl gives (75 um square for C2, C3, C4, Cf1 and Cf2), and each capacitor has exactly its m units. The kit's Magic generator limits cap_cmim to 30 um (only cap_rfcmim, another device, goes to 75 um), so the units are drawn from the layers (mimcap under a mimcc cut, as the generator draws them) and extract as cap_cmim.
 
-A row is a line of generated units with their gates joined (conn_gates 1), source and drain vias shortened to 90 % of the finger (at L of 0.5 um and more the full-height vias come within 0.11 um of the gate strap's Metal2, which breaks M2.b), and a two-finger dummy at each end tied to the tap strip. Each source and drain net of the row has a Metal3 track over the diffusion, and the room left over widens the source tracks. Each gate net has a Metal3 bus along a gate strap, and a second gate net on the same side lies beyond it, reached by Metal2 risers. The rails vss and vdd enter every row from the channel and from a column on the right side.
+A row is a line of generated units with their gates joined (conn_gates 1), source and drain vias shortened to 90 % of the finger (at L of 0.5 um and more the full-height vias come within 0.11 um of the gate strap's Metal2, which breaks M2.b), and a two-finger dummy at each end tied to the tap strip. Each source and drain net of the row has a Metal3 track over the diffusion, and the room left over widens every track alike. Each gate net has a Metal3 bus along a gate strap, and a second gate net on the same side lies beyond it, reached by Metal2 risers. The rails vss and vdd enter every row from the channel and from a column on the right side.
+
+### Rails and ladders
+
+Over the rows of each well a grid carries the rail. Metal4 straps 3 um wide cross the rows every 30 um and meet each row's rail track through via3, and Metal5 straps 10 um wide with 4 um between them run along the rows from the rail's channel column to its column on the right. Beside each rail strap, Metal4 ladders 1.2 um wide join the tracks of one signal net in different rows: taila, tailb, y1 and y2 over the NMOS rows, and x1, x2, p1, p2, d1b and d2b over the PMOS rows, so the current between two rows no longer runs through the channel. Metal5 covers the whole vss column, TopMetal1 runs over the vss column from the bottom to the pin and over the vdd column from the PMOS rows to the pin, and the vdd column meets it through Metal5 pads where no vss strip of the capacitor slabs crosses it. The generator prints the straps of each grid (12 over the NMOS rows, 16 over the PMOS rows).
 
 ### Matching
 
-The units of a matched group are dealt over its rows, and in each row they are interleaved and mirrored about the middle. A device with an even number of units in a row therefore has its centroid at the centre of that row, and the second row of a two-row group is the first one reversed. Of the devices with an odd count the first listed takes the middle. The generator prints the worst centroid of each group, and the table gives those of `make layout` of 2026-12-21 (with Csu, which moved no centroid).
+The units of a matched group are dealt over its rows, and in each row they are interleaved and mirrored about the middle. A device with an even number of units in a row therefore has its centroid at the centre of that row, and the second row of a two-row group is the first one reversed. Of the devices with an odd count the first listed takes the middle. The generator prints the worst centroid of each group, and the table gives those of `make layout` of 2026-12-21 (with the rail grid, which moved no centroid).
 
 | Group | Devices | Units | Worst centroid (um from the centre) |
 | --- | --- | --- | --- |
 | tail | Mr, Mta, Mtb | 1, 30 and 15 units of 3 or 6 fingers in 2 rows | Mr, 8.68 |
-| bias_n | Mct, Mb1, Mb2 | 4, 1 and 1 | Mb2, 4.02 |
+| bias_n | Mct, Mb1, Mb2 | 4, 1 and 1 | Mb1 and Mb2, 4.02 |
 | sink | Mk1, Mk2, Md | 6, 6 and 2 | 0.00 |
 | cascode_n | Mn1, Mn2, Mbn | 6, 6 and 1 | 0.00 |
 | cmfb | Ma, Mb, Mv | 2, 2 and 1 | 0.00 |
@@ -178,16 +183,83 @@ The units of a matched group are dealt over its rows, and in each row they are i
 | mirror | M3a, M3b, M4a, M4b | 6, 2, 6 and 2 units of 43 fingers in 2 rows | 0.00 |
 | cascode_diode | Mcb1, Mcb2 | 4 each | 0.00 |
 | cascode_p | Mc1, Mc2 | 4 each | 0.00 |
-| load | Mla, Mlb, Mlm | 1 each | Mlm, 9.44 |
+| load | Mla, Mlb, Mlm | 1 each | Mlb and Mlm, 9.44 |
 | bias | Mpd, Mps, Mpv, Mpu, Mq1, Mq2 | 1 each | Mq1, 13.15 |
 
-Mr sits in the middle of the lower tail row, half a row pitch and half a unit from the centre of the two rows. The 1:3 mirrors, the cascode pairs, the sinks, the NMOS cascodes and the CMFB pair are exact. The input array is common-centroid to within 5 nm (doc/tia_pair.md).
+Mr sits in the middle of the lower tail row, half a row pitch and half a unit from the centre of the two rows. The 1:3 mirrors, the cascode pairs, the sinks, the NMOS cascodes and the CMFB pair are exact. The input array is common-centroid to within 5 nm, and its two halves of each pair take the same places over its two rows (doc/tia_pair.md).
+
+Mr and the single-unit devices of the load, bias and start groups stay where they are. The trace of the layout's cost (section Layout cost) found no share that a placement of these devices would remove: with the rail grid, the sources of Mr's three fingers sit within 0.1 mV of the mean of the tails' sources at ff_hot_high (0.9 mV before the grid), and the systematic offset is +0.19 mV. Neither the kit nor the project has a model of a process gradient, so no figure tells what a gradient over 13 um would cost.
 
 ### Input routes
 
 The input pins lie on RF's Metal1 end pads, where the via1 to the rest of the input net lands, so RF joins at the pin. The route from each pin to RF's contact is 0.9 um of the 1.4 um pad, 0.094 ohm at 125 C from the kit's sheet resistance (layout/route.tcl, which takes the sheet and via resistances and temperature coefficients of the kit's process specification). The build prints it and stops when a route is over the budget of 1 ohm, and tests/route.test holds the figure to a hand calculation.
 
-The route from the pin to the gates carries no port current, but its thermal noise adds to the input. An earlier draw of 2026-12-21 reached the array through single via cuts (9 ohm each) and a 0.3 um Metal3 line, 62.6 ohm on inp and 74.2 ohm on inn in the unreduced extraction, and the noise at 10 MHz was 2.98 nV/rtHz at tt and 4.05 nV/rtHz at ss_hot_low, over the limit. The resistors now sit next to the array, every signal line meets its column through a via array, the input and output tracks are 2 um wide, and the Metal5 straps feed the array's columns at both ends. The noise is then 2.62 nV/rtHz at tt and 3.74 nV/rtHz at ss_hot_low (signoff run of 2026-12-21, section Sign-off benches). The figures of the earlier draw come from runs of the noise deck on its extraction, in which the wire resistance of each net was shorted in turn (2026-12-21).
+The route from the pin to the gates carries no port current, but its thermal noise adds to the input. An earlier draw of 2026-12-21 reached the array through single via cuts (9 ohm each) and a 0.3 um Metal3 line, 62.6 ohm on inp and 74.2 ohm on inn in the unreduced extraction, and the noise at 10 MHz was 2.98 nV/rtHz at tt and 4.05 nV/rtHz at ss_hot_low, over the limit. The resistors now sit next to the array, every signal line meets its column through a via array, the input and output tracks are 2 um wide, and the Metal5 straps feed the array's columns at both ends. The noise was then 2.62 nV/rtHz at tt and 3.74 nV/rtHz at ss_hot_low (signoff run of 2026-12-21 on the layout with Csu), and with the rail grid it is 2.53 and 3.63 nV/rtHz (section Sign-off benches). The figures of the earlier draw come from runs of the noise deck on its extraction, in which the wire resistance of each net was shorted in turn (2026-12-21).
+
+### Layout cost
+
+benches/tia/trace.tcl (`make trace`) splits the extraction's cost on each binding row by net group. It copies signoff's extracted netlist twice for each group: once without the group's wire resistance (every piece of each net joined to the net and the resistors between them dropped) and once without its wire capacitance (every capacitor element with a terminal on the group dropped). Three more copies drop all resistance, all capacitance and both. The devices, the rppd resistors and the MIM units stay as extracted. The command runs zin at ss_hot_low, loop at ss_hot_low and ff_hot_high, supply at ff_hot_high and the offset deck without mismatch at tt on the schematic, on the extraction and on every copy, one ngspice run on each core with KLU, and writes build/trace/tia/trace.txt. A group's share is the extraction's figure less the figure of the copy without it. What is left with all wiring dropped is the share of the devices (their extracted source and drain areas and the drawn passives). Shares need not add up to the cost, because one wire's effect depends on the others. Six resistors and 25 capacitors of unnamed nets (the links between the pieces of Rs1 and Rs2) are in no group. tests/trace.test holds the copying on a small netlist whose figures are known by hand, and the trace's figures of the extraction equal those of signoff's own runs to the digits shown below.
+
+| Group | Nets |
+| --- | --- |
+| inputs | inp, inn |
+| outputs | outp, outn |
+| folding | x1, x2 (with the drains d1a, d2a of the direct halves) |
+| mirror | d1b, d2b, p1, p2 |
+| tails | taila, tailb |
+| sinks | y1, y2, vcmfb |
+| bias | iref, vbpc, vbp, vbnc, vr, vcm, vsense, ctail, cma, cmb, su, qm |
+| vdd, vss | the rails |
+
+The starting layout is the one with Csu (main at 9d7ef0a, 638.0 um x 513.7 um), traced on 2026-12-21 on signoff's extraction. The tables give the largest shares. The supply, gain and offset costs are all wire resistance, and the phase margin's is wire capacitance.
+
+| Figure | Corner | Schematic | Extracted | Cost | Largest shares |
+| --- | --- | --- | --- | --- | --- |
+| zin_100k_ohm | ss_hot_low | 85.44 | 95.85 | +10.41 | R of folding 3.78, vss 2.40, vdd 2.24, tails 2.07, mirror 1.26, outputs 1.14 |
+| zin_ratio_db | ss_hot_low | 22.00 | 20.34 | -1.66 | C of inputs -0.40, R of outputs -0.41, R of folding -0.36, R of vss -0.25, devices -0.39 |
+| dc_gain_db | ss_hot_low | 56.43 | 51.18 | -5.26 | R of vss -2.71, vdd -2.52, outputs -1.11, mirror -0.23 |
+| pm_deg | ff_hot_high | 59.81 | 56.32 | -3.49 | C of folding -1.65, inputs -1.52, mirror -1.43, tails -0.65, vdd -0.38, vss -0.36; R of outputs +1.28, folding -0.99, inputs -0.31, mirror -0.29, vdd +0.37 |
+| idd_ma | ff_hot_high | 2.8845 | 2.9739 | +0.0895 | R of vdd +0.0657, vss +0.0441, tails -0.0219, folding -0.0121, mirror +0.0064 |
+| vos_mv | tt | 0.00 | +1.76 | +1.76 | R of tails +0.93, vdd +0.78, folding +0.08, vss +0.05 |
+
+Op runs of the supply deck on that extraction, printing the piece under every finger's source, showed the causes. At ff_hot_high the rails dropped tens of millivolts along the rows, which ran to the channel over Metal3 alone: the tails' sources sat 20 to 25 mV above the vss pin, and the three fingers of Mr 0.9 mV above the tails' mean, so the tails ran with more VGS than the reference. The sources of the mirrors sat 20 to 34 mV below the vdd pin, those of the diodes M3b and M4b 1.1 and 3.2 mV further down than those of M4a and M3a, so the 1:3 mirrors copied more than three times. At tt the mirrored halves M1b and M2b differed by 1.78 mV in mean VGS: the array put M1b in its middle and M2b at both ends, and the tail current left tailb at the left end of tracks under 1 um wide and 334 um long, so the drop along the track reached the two halves unequally. The gain fell because the rail drops took the headroom of the output stack at ss_hot_low.
+
+The layout was changed where the trace pointed, in this order, each step judged by Zin at ss_hot_low on its own extraction (runs of `signoff sim` and of the trace on 2026-12-21):
+
+| Change | zin_100k_ohm at ss_hot_low |
+| --- | --- |
+| starting layout | 95.85 |
+| rail grid and ladders (section Rails and ladders), x1, x2, taila and tailb columns 3 um, and the array's order with each pair of halves in the same places (doc/tia_pair.md), two units of each half in each row | 91.10 |
+| vss and vdd columns 10 um, x1, x2, taila and tailb 6 um, d1b, d2b, p1 and p2 2.5 um, Metal5 over the vss column | 89.98 |
+| the array's right-hand columns joined to the channel over Metal5 lines | 88.98 |
+| spare room over a row's strip shared by every track | 88.85 |
+| four units of each half in each row of the array | 88.61 |
+| TopMetal1 over the vss and vdd columns | 88.26 |
+| the right-hand lines on TopMetal1, outputs' columns 4 um | 88.04 |
+| the array's Metal4 columns 1 um wide, two via3 cuts where each track meets a column | 87.93 |
+
+The rail grid removed the supply's cost and most of the gain's, and the array's order the offset: on the final extraction at ff_hot_high the tails' sources sit 6.2 to 7.1 mV above the vss pin with Mr within 0.1 mV of their mean, and the mirrors' sources 2.7 to 4.5 mV below the vdd pin, the diodes' within 0.3 mV of their outputs'. The trace of the final layout (signoff run of 2026-12-21, section Sign-off benches) gave:
+
+| Figure | Corner | Schematic | Extracted | Cost | Largest shares |
+| --- | --- | --- | --- | --- | --- |
+| zin_100k_ohm | ss_hot_low | 85.44 | 87.93 | +2.49 | R of folding 0.75, tails 0.50, mirror 0.46, vss 0.35, outputs 0.35, vdd 0.16 |
+| zin_ratio_db | ss_hot_low | 22.00 | 20.98 | -1.02 | R of outputs -0.44, C of inputs -0.40, devices -0.39, C of mirror +0.21 |
+| dc_gain_db | ss_hot_low | 56.43 | 55.33 | -1.11 | R of outputs -0.41, vss -0.30, vdd -0.17, mirror -0.17 |
+| pm_deg | ff_hot_high | 59.81 | 57.12 | -2.69 | C of folding -2.00, inputs -1.72, mirror -1.71, tails -0.71, vdd -0.50, vss -0.45; R of outputs +2.23, folding -0.33, inputs -0.33 |
+| idd_ma | ff_hot_high | 2.8845 | 2.8947 | +0.0103 | R of mirror +0.0115, tails -0.0108 |
+| vos_mv | tt | 0.00 | +0.18 | +0.18 | R of mirror +0.14, vdd +0.05 |
+
+Against the budgets of Casmire architecture (section What the extraction showed):
+
+| Cost | Budget | Starting layout | Final layout | Status |
+| --- | --- | --- | --- | --- |
+| Zin at ss_hot_low | 3 % | 12.2 % | 2.9 % | met |
+| supply at ff_hot_high | 1 % | 3.1 % | 0.36 % | met |
+| gain at ss_hot_low | 2 dB | 5.26 dB | 1.11 dB | met |
+| phase margin at ff_hot_high | 2 deg | 3.49 deg | 2.69 deg | missed |
+| systematic offset at tt | 0.5 mV | +1.76 mV | +0.18 mV | met |
+
+The phase margin's cost is the wire capacitance of the folding nodes, the mirror nodes and the inputs, which lowers the non-dominant poles, and it grew from 3.54 to 4.22 deg of capacitance while the columns of those nets were widened and the ladders added, and the resistance of the outputs gives back 2.23 deg. The floorplan sets those wires: the folding and mirror nets run from the input array at the bottom of the cell through the channel to PMOS rows up to 500 um long, and a shorter route needs the compact floorplan that Casmire architecture (section What the extraction showed) describes. The miss stays in signoff/pending (casmire:layout:tia:phase_margin_cost). The offset sigma of 40 samples stays at 0.24 mV, and the mean of the samples is +0.19 mV against the nominal +0.18 mV.
 
 ### Guard rings
 
@@ -203,16 +275,16 @@ Magic writes rppd without the EXTBlock layer, and layout/extblock.py (KLayout) a
 | --- | --- |
 | DRC with the kit's KLayout deck | no violation |
 | LVS | every device and the seven ports match |
-| Extraction | R and C (parasitics = "rc"), about 2,700 transistors and 67,000 resistors |
-| Area (tia.area_um2) | 327,747 um2 (638.0 um x 513.7 um) |
-| MIM | 82,600 um2 in 18 units, of which C2's plate is 46,451 um2 (14.2 % of the cell) |
+| Extraction | R and C (parasitics = "rc"), 3,102 transistor fingers with the dummies, 71,471 wire resistors and 1,754 wire capacitors |
+| Area (tia.area_um2) | 363,899 um2 (674.0 um x 539.9 um) |
+| MIM | 82,600 um2 in 18 units, of which C2's plate is 46,451 um2 (12.8 % of the cell) |
 | Faults | quarter_input_pair (spec:zin_100k), missing_guard_ring (geometry check), shorted_cascode_bias (lvs) and swapped_table_columns (prediction proof) are caught |
 
 The stretch row area (20,000 um2) is out of reach, as Casmire architecture (section Budgets) states for this Co: C2 alone is more than twice the row.
 
 ## Sign-off benches
 
-signoff/tia.toml runs the benches of benches/tia at the five locked corners, each feeding the block from {vdd} and iref from a current source of 20 uA times iref_scale. signoff simulates the netlist that it extracts from the layout with wire resistance and capacitance (parasitics = "rc"): about 2,700 transistors, one for each finger, and about 67,000 resistors. signoff runs one simulation on each core it may use, so the cost of the benches is counted in core time. Four choices keep that netlist inside the time of a CI run:
+signoff/tia.toml runs the benches of benches/tia at the five locked corners, each feeding the block from {vdd} and iref from a current source of 20 uA times iref_scale. signoff simulates the netlist that it extracts from the layout with wire resistance and capacitance (parasitics = "rc"): 3,102 transistors, one for each finger, and 71,471 resistors. signoff runs one simulation on each core it may use, so the cost of the benches is counted in core time. Four choices keep that netlist inside the time of a CI run:
 
 - Every bench sets a starting value (.nodeset) for each bias net, between its tt and ss_cold_low values. From the outputs alone the operating point took 400 to 900 Newton iterations on the extracted netlist (about 100 s), and with the starting values it takes about 10.
 - signoff/tia.toml selects ngspice's KLU solver for every simulation. The noise bench returns to the sparse solver, because ngspice 45 refuses .noise under KLU ("Noise simulation is not (yet) supported with 'option KLU'"). Switching to the sparse solver inside the control block after a KLU op does not help, because the noise analysis solves its own operating point. The cost is the sparse solver's first ordering of the extracted matrix: 164 s of the 213 s of analysis at tt (ngspice's rusage, 2026-12-21), against 0.6 s for KLU. A smaller pivot threshold (pivrel = 1e-6) left the ordering as slow, so each noise run takes about 3.5 minutes.
@@ -228,30 +300,37 @@ signoff/tia.toml runs the benches of benches/tia at the five locked corners, eac
 | loop | loop.tcl (command bench) | Tian's probe at the RF and Cf output terminals, and in phase at the drains of the output cascodes (section Common-mode loop) | dc_gain_db, pm_deg, ugf_mhz, cm_dc_gain_db, cm_pm_deg, cm_ugf_mhz; a loop whose return ratio is not positive at 1 kHz has its figures withheld | dc_gain, phase_margin, cm_phase_margin |
 | offset | offset.sp | op with the inputs open, 40 mismatch samples at tt with fixed seeds | vos_mv, the differential output, which equals the input offset | offset_3sigma (stretch) |
 
-The run of `signoff run signoff/tia.toml` on 2026-12-21 on the layout with Csu gave the figures below, which equal those of the run on the layout without it (577.0 um x 507.7 um) to the digits shown, except the phase margin at ss_cold_low and ff_hot_high (63.8 and 56.4 deg before). In that run the loop bench still broke the common-mode loop at the sink gates and withheld its figures, and the startup bench stopped with too small a step in case 2 at ss_cold_low, the stop that made the bench run such a case again. The figures of both benches as they are now come from their own runs (sections Common-mode loop and Start-up). model_zin has no model yet.
+The run of `signoff run signoff/tia.toml` on 2026-12-21 on the layout with the rail grid (section Rails and ladders) gave the figures below. The startup bench ran no case a second time at any corner (cases_run_again = 0). model_zin has no model yet.
 
 | Figure | Limit | tt | ss_cold_low | ss_hot_low | ff_cold_high | ff_hot_high |
 | --- | --- | --- | --- | --- | --- | --- |
-| zin_100k_ohm | 100 max | 65.9 | 59.4 | 95.8 | 49.5 | 77.3 |
-| zin_ratio_db | 20 min | 22.9 | 22.8 | 20.3 | 23.9 | 22.8 |
-| dc_gain_db | 45 min | 59.2 | 55.9 | 51.2 | 62.2 | 57.9 |
-| pm_deg | 55 min | 60.5 | 63.7 | 63.3 | 57.7 | 56.3 |
-| vn_10m_nv | 4 max | 2.62 | 2.11 | 3.74 | 1.88 | 3.36 |
-| idd_ma | 3 max | 2.824 | 2.662 | 2.742 | 2.935 | 2.974 |
+| zin_100k_ohm | 100 max | 62.2 | 54.3 | 87.9 | 46.9 | 73.9 |
+| zin_ratio_db | 20 min | 23.2 | 23.3 | 21.0 | 24.1 | 23.1 |
+| dc_gain_db | 45 min | 60.5 | 59.9 | 55.3 | 63.3 | 58.6 |
+| pm_deg | 55 min | 61.6 | 65.1 | 63.8 | 59.2 | 57.1 |
+| cm_pm_deg | 55 min | 83.5 | 86.3 | 82.2 | 82.7 | 78.6 |
+| vn_10m_nv | 4 max | 2.53 | 2.03 | 3.63 | 1.81 | 3.27 |
+| idd_ma | 3 max | 2.736 | 2.570 | 2.679 | 2.817 | 2.895 |
+| started | 1 min | 1 | 1 | 1 | 1 | 1 |
+| settle_us | | 1.48 | 2.14 | 1.09 | 1.19 | 0.37 |
 
-Against the schematic (section Simulated figures) the binding corners moved as follows:
+The offset's 40 samples at tt lie within -0.53 to +0.91 mV as mean and three sigma (mean +0.19 mV, sigma 0.24 mV). The rows and their figures before the rail grid are those of the starting layout in section Layout cost.
 
-| Row | Corner | Schematic | Extracted |
-| --- | --- | --- | --- |
-| zin_100k | ss_hot_low | 85.4 ohm | 95.8 ohm |
-| zin_ratio | ss_hot_low | 22.0 dB | 20.3 dB |
-| dc_gain | ss_hot_low | 56.4 dB | 51.2 dB |
-| phase_margin | ff_hot_high | 59.8 deg | 56.3 deg |
-| noise_10m | ss_hot_low | 3.43 nV/rtHz | 3.74 nV/rtHz |
-| supply_current | ff_hot_high | 2.885 mA | 2.974 mA |
-| offset_3sigma (stretch) | tt | -2.06 to +1.99 mV | +1.06 to +2.51 mV |
+The sigma of the extracted block is about a third of the schematic's 0.68 mV, because the extracted netlist gives each finger its own draw of W and L (section Offset by hand). tests/offset.test holds the offset bench against a known input offset without mismatch: 2 mV in series with one input moves vos_mv by 1.998 mV, with the sign of the side it is on. The offset bench also prints idd_ma and out_cm_v from its operating point, and a sample outside 1 to 5 mA or 0.3 to 0.9 V prints an error line instead of vos_mv, so that signoff voids the run rather than count an offset read off the zero-current state. On the schematic the live operating point draws 2.56 to 2.88 mA with its outputs at 0.48 to 0.70 V at the five corners, the zero-current state 0.25 mA with its outputs below 0.1 V, and the 40 samples at tt stay within 2.65 to 2.79 mA and 0.60 to 0.63 V (signoff sim with --schematic, 2026-12-21). Every bench run through casmire/bench.tcl (`make benches` and the unit tests) fails when an operating point converged only through ngspice's transient fallback, as the prediction proof does.
 
-The noise study of this layout (section Layout) split the extra noise by cause: the route from the pins to the gates, and the wire resistance of x1, x2, p1, p2 and the tails, which lowers the loop gain at 10 MHz and so raises Zin there. The lower DC gain, the higher supply current and the offset of +1.78 mV (mean of the 40 samples, sigma 0.24 mV) were not traced to a cause. The sigma is about a third of the schematic's 0.68 mV, because the extracted netlist gives each finger its own mismatch. tests/offset.test holds the offset bench against a known input offset without mismatch: 2 mV in series with one input moves vos_mv by 1.998 mV, with the sign of the side it is on. The offset bench also prints idd_ma and out_cm_v from its operating point, and a sample outside 1 to 5 mA or 0.3 to 0.9 V prints an error line instead of vos_mv, so that signoff voids the run rather than count an offset read off the zero-current state. On the schematic the live operating point draws 2.56 to 2.88 mA with its outputs at 0.48 to 0.70 V at the five corners, the zero-current state 0.25 mA with its outputs below 0.1 V, and the 40 samples at tt stay within 2.65 to 2.79 mA and 0.60 to 0.63 V (signoff sim with --schematic, 2026-12-21). Every bench run through casmire/bench.tcl (`make benches` and the unit tests) fails when an operating point converged only through ngspice's transient fallback, as the prediction proof does.
+### Offset by hand
+
+benches/tia/offset_hand.tcl (`make offset-hand`) computes the offset sigma at tt from the schematic's operating point. For every instance the kit draws a threshold shift of 3.9 mV (NMOS) or 2.2 mV (PMOS) and a current factor of 0.5 % or 0.33 %, each over the square root of m W L in um2, and shifts of W and L of 4 nm and 2 nm that do not scale with the device (the kit's sg13g2_moslv_mismatch.lib and the agauss terms of its MOS subcircuits). The script reads those parameters from the kit, takes gm and ID of the five devices of the outp side from an op of the schematic, and takes the change of one finger's current for one sigma of L and of W from a deck that biases a finger of each device at the device's terminal voltages. Each current error reaches outp once, or through the 1:3 mirror for M1b and for the diode M3b, the outn side adds the same variance, and the sum is referred to the input by Gm = gm(M2a) + 3 gm(M1b) = 41.17 mS. The run of 2026-12-21 gave:
+
+| Device | gm (mS) | ID (uA) | Finger current for +2 nm of L | Finger current for +4 nm of W | Factor to outp | Sigma, W and L drawn once (uA) | Sigma, W and L drawn for each finger (uA) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| M2a | 16.70 | 599.4 | +1.53 % | +0.13 % | 1 | 9.70 | 3.24 |
+| M1b | 8.15 | 297.9 | +1.56 % | +0.13 % | 3.00 | 15.47 | 6.72 |
+| M3b | 3.82 | 296.5 | -0.16 % | +0.08 % | 3.00 | 1.89 | 1.24 |
+| M3a | 11.46 | 889.8 | -0.16 % | +0.08 % | 1 | 1.61 | 0.71 |
+| Mk2 | 6.23 | 294.4 | +0.15 % | +0.11 % | 1 | 2.03 | 1.99 |
+
+The schematic draws W and L once for each instance, so one draw of L moves all 320 fingers of M1a together, and at L = 0.26 um 2 nm more L raises the current by 1.5 %, through the threshold's dependence on length, rather than lowering it by the 0.77 % of L itself. That term is the largest, and with it the sigma is 0.637 mV by hand against 0.68 mV from the 40 samples of the schematic (signoff sim with --schematic, 2026-12-21). Without the W and L terms it would be 0.266 mV. The extraction gives each finger its own instance, so W and L are drawn for each finger, their terms fall with the square root of the finger count, and the sigma is 0.270 mV by hand against 0.24 mV from the 40 samples of the extracted block (signoff run of 2026-12-21). Both simulations do what the kit's model says, and the schematic is the one that is wrong for this block: the kit's W and L terms belong to one instance whatever its size, so a device drawn as 320 fingers and simulated as one instance of 320 fingers takes the shift of a single finger as if the fingers moved together, while its threshold and current-factor terms already fall with the area. The datasheet will quote the extracted block's offset.
 
 ### Start-up
 
@@ -301,14 +380,14 @@ The Zin calculation takes Gm = 34.43 mS from the gm bench, the loop gain of 60.9
 
 tests/faults/quarter_input_pair.patch divides the width and the finger count of M1a, M1b, M2a and M2b by four in design/tia/sizing.tcl and design/tia/tia_pair.sch. Its build is `make netlists layout`, which remakes both netlists and both layouts from those files and does not reach the sizing rule, so the patched sizes stay in the copy. The entry names fails = "spec:zin_100k", and signoff runs that row alone on the extraction of the patched layout.
 
-In the signoff run of 2026-12-21 the fault was caught at ss_hot_low, the one corner where the row is missed. The schematic figures are those of the run of 2026-12-20, before the TIA was laid out:
+In the signoff run of 2026-12-21 on the layout with the rail grid the fault was caught at ss_hot_low, the one corner where the row is missed. The schematic figures are those of the run of 2026-12-20, before the TIA was laid out, and the layout before the grid gave 112.9 ohm at ss_hot_low:
 
 | Corner | Predicted by the tool (ohm) | Fault on the schematic (ohm) | Fault on the extracted layout (ohm) |
 | --- | --- | --- | --- |
-| tt | | 76.9 | 80.8 |
-| ss_cold_low | | 68.9 | 74.3 |
-| ss_hot_low | 107.5 | 104.9 | 112.9 |
-| ff_cold_high | | 60.1 | 62.9 |
-| ff_hot_high | 105.7 | 90.2 | 93.9 |
+| tt | | 76.9 | 78.2 |
+| ss_cold_low | | 68.9 | 70.3 |
+| ss_hot_low | 107.5 | 104.9 | 107.1 |
+| ff_cold_high | | 60.1 | 61.0 |
+| ff_hot_high | 105.7 | 90.2 | 91.4 |
 
 At ss_hot_low the prediction is 2.5 % above the schematic's fault run. At ff_hot_high it is 17 % high, about as much as for the clean design (84.2 against 72.7 ohm).
