@@ -718,6 +718,26 @@ Findings of the start-up bench on the extracted TIA
      - tia:spec:starts at the five locked corners; the start-up runs of
        2026-12-21 in doc/tia.md (section Start-up).
 
+Findings of the documents
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The ports table did not say that the phase-margin rows are met with
+       the input port open. A capacitive source can fail the 55 deg row at
+       ff_hot_high.
+     - medium
+     - The ports table states it.
+     - No bench loads the port.
+
 Running the probes
 ------------------
 

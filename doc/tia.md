@@ -6,7 +6,7 @@ The TIA is the baseband transimpedance amplifier of the four-path notch filter: 
 
 | Port | Direction | Description |
 | --- | --- | --- |
-| inp, inn | input | Baseband input, DC level set through RF by the outputs |
+| inp, inn | input | Baseband input, DC level set through RF by the outputs. The phase-margin rows are met with the port open. Capacitance at the port lowers the differential loop's margin and can fail its 55 deg row at ff_hot_high. |
 | outp, outn | output | Output, common mode held at VCM |
 | vdd | supply | 1.08 V to 1.32 V |
 | vss | ground | Substrate and ground |
